@@ -1,0 +1,68 @@
+import sys
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+from ..errors import DesignError
+
+TEMPLATES = Path(__file__).parent
+MOS_TYPES = ("nfet_01v8", "pfet_01v8")
+RES_TYPES = ("res_high_po_0p69", "res_high_po_1p41")
+
+
+def device_lines(device):
+    name, kind, nets = device["name"], device["type"], device["nets"]
+    if kind in MOS_TYPES:
+        return [f"X{name}_{k} {nets['d']} {nets['g']} {nets['s']} {nets['b']} sky130_fd_pr__{kind} w={device['w']:g} l={device['l']:g}"
+                for k in range(device["nf"])]
+    if kind in RES_TYPES:
+        segments = device["nf"]
+        nodes = [nets["p"]] + [f"{name}_n{k}" for k in range(1, segments)] + [nets["n"]]
+        return [f"X{name}_{k} {nodes[k]} {nodes[k + 1]} {nets.get('b', 'vss')} sky130_fd_pr__{kind} l={device['l']:g}"
+                for k in range(segments)]
+    raise DesignError(f"device {name}: unknown type '{kind}'")
+
+
+def read_design(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: design file not found (run make size)")
+    try:
+        design = tomllib.loads(path.read_text())
+        cell, devices = design["cell"], design["device"]
+        for device in devices:
+            for key in ("name", "type", "w", "l", "nf", "nets"):
+                if key not in device:
+                    raise KeyError(f"device {device.get('name', '?')} has no {key}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+        raise DesignError(f"{path}: garbled design file ({error})") from None
+    return design
+
+
+def write(design_path, out_path):
+    design = read_design(design_path)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    template = environment.get_template(f"{design['cell']['name']}.spice.j2")
+    devices = [dict(device, lines=device_lines(device)) for device in design["device"]]
+    text = template.render(cell=design["cell"], devices=devices, source=Path(design_path).as_posix())
+
+    out_path = Path(out_path)
+    temporary = out_path.with_suffix(".tmp")
+    temporary.write_text(text)
+    temporary.replace(out_path)
+    return out_path
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m dumpling_bias.netlist DESIGN.toml OUT.spice", file=sys.stderr)
+        return 2
+    try:
+        write(argv[0], argv[1])
+    except DesignError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    return 0
