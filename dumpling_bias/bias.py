@@ -30,6 +30,7 @@ NFET_W, NFET_L = 5.0, 2.0  # finger of the NMOS mirror
 RES_TYPE, RES_W, RES_SEGMENTS = "res_high_po_1p41", 1.41, 2
 REPLICA_W, REPLICA_L = 1.0, 8.0  # first replica stage, nfet
 REPLICA_OUT_W = 1.0  # last replica stage, pfet
+REPLICA_LENGTHS = (2.0, 4.0, 8.0)
 GRID = 0.01  # um, resistor length step
 
 
@@ -99,7 +100,7 @@ def resistance(table, bias):
 
 
 # TOPOLOGY
-def topology(core_pfet_nf, core_nfet_nf, resistor_l):
+def topology(core_pfet_nf, core_nfet_nf, resistor_l, replica_l=2.0):
     """Every device of the generator, with the widths that the caller chose for the core."""
     bias = Bias()
     p, n = "pfet_01v8", "nfet_01v8"
@@ -137,10 +138,11 @@ def topology(core_pfet_nf, core_nfet_nf, resistor_l):
         bias.add(f"MNC_{name.upper()}", n, NFET_W, NFET_L, branch_nfet_nf, dict(d=f"isnk_{name}", g="ncas", s=f"nx_{name}", b="vss"), "ncascode")
 
     # replica, two subthreshold stages
-    bias.add("MNR1", n, REPLICA_W, REPLICA_L, 2, dict(d="pr", g="ng", s="vss", b="vss"), "nlong", "replica, first stage")
+    bias.add("MNR1", n, REPLICA_W, REPLICA_L, 2, dict(d="nr", g="ng", s="vss", b="vss"), "nlong", "replica, first stage")
+    bias.add("MNR1C", n, REPLICA_W, REPLICA_L, 2, dict(d="pr", g="ncas", s="nr", b="vss"), "nlong")
     bias.add("MPR", p, PFET_W, PFET_L, 10, dict(d="pr", g="pr", s="vdd", b="vdd"), "preplica")
-    bias.add("MPRO", p, REPLICA_OUT_W, 2.0, 2, dict(d="prx", g="pr", s="vdd", b="vdd"), "psmall", "replica, last stage")
-    bias.add("MPRC", p, REPLICA_OUT_W, 2.0, 2, dict(d="isrc_rep", g="pcas", s="prx", b="vdd"), "psmall")
+    bias.add("MPRO", p, REPLICA_OUT_W, replica_l, 2, dict(d="prx", g="pr", s="vdd", b="vdd"), "psmall", "replica, last stage")
+    bias.add("MPRC", p, REPLICA_OUT_W, replica_l, 2, dict(d="isrc_rep", g="pcas", s="prx", b="vdd"), "psmall")
     return bias
 
 
@@ -205,11 +207,14 @@ def solve(table, bias, vdd, load_vds=0.5):
         headroom[mirror.name] = vds
 
     # replica
-    first, diode, last, cascode = bias["MNR1"], bias["MPR"], bias["MPRO"], bias["MPRC"]
-    i_first = current(table, first, s["ng"], 0.5)
+    first, first_cascode = bias["MNR1"], bias["MNR1C"]
+    diode, last, cascode = bias["MPR"], bias["MPRO"], bias["MPRC"]
+    i_first = current(table, first, s["ng"], 0.3)
     for _ in range(20):
-        vsg_r = diode_vgs(table, diode, i_first)
-        i_first = current(table, first, s["ng"], vdd - vsg_r)
+        vds = ncas - cascode_vgs(table, first_cascode, i_first, load_vds)
+        i_first = current(table, first, s["ng"], vds)
+    headroom[first.name] = vds
+    vsg_r = diode_vgs(table, diode, i_first)
     i_rep = current(table, last, vsg_r, 0.3)
     for _ in range(20):
         vsd = vdd - pcas - cascode_vgs(table, cascode, i_rep, load_vds)
@@ -268,7 +273,14 @@ def size(corner_tables, core_corner=CORE_CORNER, vdd=1.8):
     except ValueError:
         raise DesignError(f"no source resistor length between 8 and 150 um gives {I_REF * 1e6:g} uA") from None
     length = round(length / GRID) * GRID
-    bias = topology(core_pfet_nf, core_nfet_nf, length)
+
+    # replica length nearest I_REPLICA, on a log scale
+    def replica_error(replica_l):
+        bias = topology(core_pfet_nf, core_nfet_nf, length, replica_l)
+        return abs(math.log(solve(table, bias, vdd)["branches"]["isrc_rep"] / I_REPLICA))
+
+    replica_l = min(REPLICA_LENGTHS, key=replica_error)
+    bias = topology(core_pfet_nf, core_nfet_nf, length, replica_l)
 
     predictions = {name: solve(table_at, bias, vdd) for name, table_at in corner_tables.items()}
     check_design(bias, predictions)
@@ -293,7 +305,7 @@ def check_design(bias, predictions):
 def document(bias, predictions, spec_path):
     design = {
         "cell": {"name": "bias_gen", "ports": PORTS},
-        "targets": {"i_ref_a": I_REF, "k": K, "gm_id_pair": GM_ID_PAIR, "i_branch_a": I_BRANCH,
+        "targets": {"i_ref_a": I_REF, "k": K, "gm_id_pair": GM_ID_PAIR, "i_branch_a": I_BRANCH, "i_replica_a": I_REPLICA,
                     "startup_leak_max": STARTUP_LEAK_MAX},
         "device": [],
         "prediction": {},
