@@ -30,8 +30,9 @@ def read_design(path):
         raise DesignError(f"{path}: design file not found (run make size)")
     try:
         design = tomllib.loads(path.read_text())
-        cell, devices = design["cell"], design["device"]
-        for device in devices:
+        if "name" not in design["cell"] or "ports" not in design["cell"]:
+            raise KeyError("cell has no name or ports")
+        for device in design["device"]:
             for key in ("name", "type", "w", "l", "nf", "nets"):
                 if key not in device:
                     raise KeyError(f"device {device.get('name', '?')} has no {key}")
