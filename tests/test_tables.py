@@ -343,3 +343,16 @@ def test_bad_jobs(monkeypatch, text):
     monkeypatch.setenv("JOBS", text)
     with pytest.raises(DesignError, match="JOBS|1 or more"):
         tables.jobs_from()
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_vgs_for_gm_id_takes_the_strong_inversion_side(table, device):
+    # gm/I_D rises to a peak in weak inversion and falls after it, so each value below the peak has two roots
+    grid = np.linspace(0.05, 1.8, 176)
+    values = [table.lookup(device, 1.0, 1.0, vgs, 0.9)["gm_id"] for vgs in grid]
+    peak = grid[int(np.nanargmax(values))]
+    for target in (8.0, 12.0):
+        vgs = table.vgs_for(device, 1.0, 1.0, 0.9, gm_id=target)
+        assert vgs > peak
+        assert table.lookup(device, 1.0, 1.0, vgs, 0.9)["gm_id"] == pytest.approx(target, rel=1e-3)
+    assert table.vgs_for(device, 1.0, 1.0, 0.9, gm_id=8.0) > table.vgs_for(device, 1.0, 1.0, 0.9, gm_id=12.0)
