@@ -26,14 +26,16 @@ def deck(corner, ramp, netlist=NETLIST, bench=STARTUP):
     except OSError as error:
         raise DesignError(f"{bench}: can't be read ({error})") from None
     title, body = text.split("\n", 1)
+    if not Path(netlist).is_file():
+        raise DesignError(f"{netlist}: netlist not found")
     body = body.replace('.include "cells/bias_gen.spice"', f'.include "{Path(netlist).resolve()}"')
     if str(Path(netlist).resolve()) not in body:
         raise DesignError(f"{bench}: no include of cells/bias_gen.spice to replace")
     return f"{title}\n{models.header(corner)}.param ramp={ramp}\n{body}"
 
 
-def run(corner, ramp, folder):
-    text = tables.run(deck(corner, ramp), Path(folder) / f"{corner.name}_{ramp}", "startup")
+def run(corner, ramp, folder, netlist=NETLIST):
+    text = tables.run(deck(corner, ramp, netlist), Path(folder) / f"{corner.name}_{ramp}", "startup")
     return parse(text, ["settled_ratio", "iref_end"])
 
 
@@ -44,12 +46,13 @@ def verdict(ratio, limits=LIMITS):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dumpling_bias.crossings",
                                      description="start-up of bias_gen at the crossings outside the corner list")
+    parser.add_argument("--netlist", default=str(NETLIST), help="schematic, or the extracted netlist of signoff extract")
     parser.add_argument("--out", default="build/crossings")
     args = parser.parse_args(argv)
     cases = [(corner, ramp) for corner in CROSSINGS for ramp in RAMPS]
     try:
         with ThreadPoolExecutor(max_workers=tables.jobs_from()) as pool:
-            results = list(pool.map(lambda case: run(*case, args.out), cases))
+            results = list(pool.map(lambda case: run(*case, args.out, args.netlist), cases))
     except DesignError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
