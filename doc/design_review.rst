@@ -91,8 +91,8 @@ Second review
 -------------
 
 The second review read the plan and the specification and simulated nothing. We
-checked its cases 1 to 3 against the gm/ID tables (``python -m dumpling_bias.review``
-after ``make tables``), with the plan's estimates for the channel (M1 at 400 uA over
+checked its cases 1 to 3 against the gm/ID tables of commit 162cc37
+(``python -m dumpling_bias.review`` after ``make tables``), with the plan's estimates for the channel (M1 at 400 uA over
 1250 um of width at L = 0.35 um, I_rep = 5 nA, C_F = 0.6 pF). The channel itself is
 not sized yet, so no case was simulated on a channel netlist.
 

@@ -44,6 +44,8 @@ Every package named in the requirements is served by the package index, so none 
 | prediction check | `python -m dumpling_bias.bias_check` | build/checks/bias/report.txt |
 | sign-off | `signoff run signoff/pad_channel.toml` | build/signoff/pad_channel/report.json |
 
+Two studies run outside CI: `python -m dumpling_bias.crossings` runs the start-up bench at the crossings that the corner list leaves out, and `python -m dumpling_bias.review` prints the level estimates behind the second plan review (doc/design_review.rst).
+
 The committed design files and netlists must equal what the tool generates from the specification, and `make test` fails when they differ.
 
 ## Bias generator
@@ -55,7 +57,7 @@ A PMOS beta multiplier (K = 4, moderate inversion) sets the reference current th
 | vdd, vss | supply | | 1.8 V and ground |
 | isrc_fold | sources | 9.3 uA | diode of the CSA fold sink M2 |
 | isrc_vbl | sources | 9.3 uA | baseline reference V_BL |
-| isrc_rep | sources | 6.6 nA | MF/Mzero replica diode |
+| isrc_rep | sources | 6.5 nA | MF/Mzero replica diode |
 | isnk_load | sinks | 9.7 uA | diode of the CSA load M5 and its cascode branch |
 | isnk_a1 | sinks | 9.7 uA | A1 bias |
 | isnk_ota2 | sinks | 9.7 uA | OTA2 bias |
