@@ -182,6 +182,8 @@ def solve(table, bias, vdd, load_vds=0.5):
         if abs(new_ncas - ncas) < 1e-5 and abs(new_pcas - pcas) < 1e-5:
             break
         ncas, pcas = new_ncas, new_pcas
+    else:
+        raise DesignError("the cascode gate voltages did not settle in 30 passes")
 
     result = dict(i_ref=i_b, i_a=s["i_a"], r_s=r_s, v_ng=s["ng"], v_pg=vdd - s["vsg_a"], v_ncas=ncas, v_pcas=pcas,
                   vds_mna=s["vds_a"], vsd_mpb=s["vsd_b"])
