@@ -170,3 +170,22 @@ def test_reference_current_from_its_formula():
     # weak-inversion bound: n V_T ln K / R_S lies below, by less than a factor of 2.5
     weak = 1.3 * 0.02585 * math.log(k) / r_s
     assert weak < values["i_ref"] < 2.5 * weak
+
+
+def test_startup_leakage_against_ngspice():
+    """The start-up injectors' leakage at ff_hot, predicted from the tables, against ngspice."""
+    specification = spec.load(SPEC)
+    corner = specification.corner("ff_hot")
+    design = read_design(DESIGN)
+    injectors = [device for device in design["device"] if device["name"] in ("MS1", "MS2")]
+    assert len(injectors) == 2
+    probes = " + ".join(f"abs(@m.xdut.x{device['name'].lower()}_{k}.msky130_fd_pr__nfet_01v8[id])"
+                        for device in injectors for k in range(device["nf"]))
+    deck = bias_check.deck(corner, design, ROOT / "cells/bias_gen.spice", ROOT / "benches/bias_supply.sp")
+    deck = deck.replace("print i_ref", f"let leak = {probes}\nprint leak i_ref")
+    text = tables.run(deck, Path(ROOT / "build/checks/startup_leak"), "leak")
+    values = bias_check.parse(text, ["leak", "i_ref"])
+
+    predicted = design["prediction"]["ff_hot"]["startup_leak_a"]
+    assert predicted == pytest.approx(values["leak"], rel=0.2)
+    assert values["leak"] < bias.STARTUP_LEAK_MAX * values["i_ref"]
