@@ -27,8 +27,9 @@ Design
   down as soon as the NMOS diode conducts. While st is high, MS1 pulls the PMOS gate
   pg down and MS2 pulls pcas down. MS2 is needed because the PMOS cascode of the loop
   is off at zero current and would otherwise hold the loop at rest. At the operating
-  point st sits within a few mV of ground. The sizing predicts 7 pA of injector
-  leakage at ff_hot, far below the 0.1 % of I_ref (about 14 nA) that it allows.
+  point st sits within a few mV of ground. The sizing predicts 6.9 pA of injector
+  leakage at ff_hot, far below the 0.1 % of I_ref (about 14 nA) that it allows, and
+  ngspice gives 6.9 pA on the sized netlist (test_startup_leakage_against_ngspice).
 - The branches are mirrors of the PMOS diode (isrc_fold, isrc_vbl) and of the master
   NMOS diode MNB (isnk_load, isnk_a1, isnk_ota2), each with its own cascode.
 - The replica current is made in two subthreshold stages: MNR1 (1/40 of MNB, with
