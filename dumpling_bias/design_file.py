@@ -1,5 +1,6 @@
 import math
 import os
+import tomllib
 from pathlib import Path
 
 from .errors import DesignError
@@ -60,3 +61,13 @@ def write_design(path, design, header=""):
     temporary.write_text(text)
     os.replace(temporary, path)
     return path
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file {path} not found (run make size)")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"garbled design file {path}: not valid TOML ({error})") from None

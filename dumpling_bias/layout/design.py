@@ -1,7 +1,6 @@
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
+from dumpling_bias import design_file
 from dumpling_bias.errors import DesignError
 
 SUBSTRATE = "vss"
@@ -128,11 +127,4 @@ def parse(data, source="design"):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"design file {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise DesignError(f"design file {path} is not valid TOML: {err}") from None
-    return parse(data, str(path))
+    return parse(design_file.read(path), str(path))

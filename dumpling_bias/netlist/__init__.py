@@ -1,9 +1,9 @@
 import sys
-import tomllib
 from pathlib import Path
 
 import jinja2
 
+from .. import design_file
 from ..errors import DesignError
 
 TEMPLATES = Path(__file__).parent
@@ -25,19 +25,16 @@ def device_lines(device):
 
 
 def read_design(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: design file not found (run make size)")
+    design = design_file.read(path)
     try:
-        design = tomllib.loads(path.read_text())
         if "name" not in design["cell"] or "ports" not in design["cell"]:
             raise KeyError("cell has no name or ports")
         for device in design["device"]:
             for key in ("name", "type", "w", "l", "nf", "nets"):
                 if key not in device:
                     raise KeyError(f"device {device.get('name', '?')} has no {key}")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
-        raise DesignError(f"{path}: garbled design file ({error})") from None
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"garbled design file {path} ({error})") from None
     return design
 
 
