@@ -24,7 +24,7 @@ def sample_points():
 
 
 def last_build(root, corners):
-    """Wall time and bias points of the last build if every corner comes from it and it is newer than its inputs."""
+    """Wall time, .dc points and .noise points of the last build if every corner comes from it and it is newer than its inputs."""
     sources = [Path(tables.__file__), Path(models.__file__)]
     metas = []
     for corner in corners:
@@ -41,12 +41,12 @@ def last_build(root, corners):
     expected = tables.planned_layout()
     if any(meta.get("build", {}).get("id") != metas[0].get("build", {}).get("id") for meta in metas):
         return None
-    if any(meta["grid"] != expected["grid"] or meta["devices"] != expected["devices"] or meta["resistors"] != expected["resistors"] for meta in metas):
+    if any(meta[part] != expected[part] for meta in metas for part in ("grid", "devices", "resistors", "noise")):
         return None
     if any(meta["ngspice"] != tables.version() or meta["corner"] != tables.describe(corner) for meta, corner in zip(metas, corners)):
         return None
     wall = max(meta["build"]["finished"] for meta in metas) - min(meta["build"]["started"] for meta in metas)
-    return wall, sum(meta["points"] for meta in metas)
+    return wall, sum(meta["points"] for meta in metas), sum(meta["noise_points"] for meta in metas)
 
 
 def main(argv=None):
@@ -68,7 +68,7 @@ def main(argv=None):
             found = last_build(options.root, corners)
             if found is None:
                 raise DesignError(f"the build in {options.root} left no complete set of tables")
-        wall, points = found
+        wall, points, noise_points = found
 
         # One .op per start, run one after the other on one core
         table = tables.load(options.root, SAMPLE_CORNER)
@@ -85,10 +85,10 @@ def main(argv=None):
         return 1
 
     start = sum(seconds) / len(seconds)
-    extrapolated = start * points
+    extrapolated = start * (points + noise_points)
     lines = [
         f"tables build, {len(corners)} corners: {wall:.1f} s wall",
-        f"bias points in the build: {points}",
+        f"bias points in the build: {points} on the .dc grid, {noise_points} on the .noise grid",
         f"one ngspice start per point: {start:.3f} s (mean of {len(seconds)} .op runs at {SAMPLE_CORNER}, {min(seconds):.3f} to {max(seconds):.3f} s)",
         f"one start per point for the whole build: {extrapolated:.0f} s ({extrapolated / 3600:.1f} h)",
         f"ratio to the build: {extrapolated / wall:.0f}",

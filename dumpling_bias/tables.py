@@ -21,7 +21,7 @@ from spicelib import RawRead
 from . import models, spec
 from .errors import DesignError
 
-FORMAT = 1
+FORMAT = 2  # 2 adds the noise densities
 GENERATOR = "dumpling_bias.tables"
 
 # DEVICES
@@ -60,12 +60,25 @@ VDS_FINE_STEP = 0.01  # below VDS_FINE_STOP, where weak-inversion currents bend 
 VDS_FINE_STOP = 0.2
 
 QUANTITIES = ("id_w", "gm_w", "gds_w", "cgg_w")
-UNITS = {"id_w": "A/um", "gm_w": "S/um", "gds_w": "S/um", "cgg_w": "F/um", "r": "Ohm"}
-GEOMETRIC = {"id_w": (True, False), "gm_w": (True, False), "gds_w": (True, True), "cgg_w": (False, False)}  # log scale along V_GS, V_DS
+NOISE_QUANTITIES = ("sid_white_w", "sid_flicker_w", "flicker_ef")
+UNITS = {"id_w": "A/um", "gm_w": "S/um", "gds_w": "S/um", "cgg_w": "F/um", "r": "Ohm",
+         "sid_white_w": "A^2/Hz/um", "sid_flicker_w": "A^2/Hz/um", "flicker_ef": "1"}
+GEOMETRIC = {"id_w": (True, False), "gm_w": (True, False), "gds_w": (True, True), "cgg_w": (False, False),
+             "sid_white_w": (True, True), "sid_flicker_w": (True, True), "flicker_ef": (False, False)}  # log scale along V_GS, V_DS
 COX_RANGE = (3e-15, 15e-15)  # F/um^2, the largest C_gg / (W L) of the sweep must fall inside
 
+# NOISE GRID
+NOISE_VGS_STEP = 0.05
+NOISE_VDS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.2, 1.8)
+FREQUENCIES = (1e3, 1e6)  # Hz, the flicker density is stored at the first
+EXPONENT_VDS = 0.8  # V, the row of the noise grid that is run at both FREQUENCIES
+EXPONENT_SPREAD = 0.01  # largest change of the flicker exponent along that row
+WHITE_FLATNESS = 0.01  # largest relative change of the channel thermal noise between FREQUENCIES
+NOISE_SPREAD = 10  # the white density must move at least this much over the noise grid
+
 _ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|unable to open|no such command|"
-                    r"undefined parameter|too (few|many) parameters|could not find|singular matrix|timestep too small")
+                    r"undefined parameter|too (few|many) parameters|could not find|singular matrix|timestep too small|"
+                    r"transient op started")  # the fallback op can end far from the operating point
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -87,6 +100,21 @@ def sweeps():
 
 def vds_grid():
     return np.concatenate([vds for _, vds in sweeps()])
+
+
+def noise_grid():
+    """V_GS and V_DS values of the .noise runs, a coarser grid than the .dc sweeps."""
+    return grid(NOISE_VGS_STEP), np.array(NOISE_VDS)
+
+
+def noise_names(device, w, l):
+    """Channel thermal and flicker contributions of one table device in the ngspice noise plot."""
+    prefix = f"onoise.m.{instance(device, w, l)}.{device.model}"
+    return f"{prefix}.id", f"{prefix}.1overf"
+
+
+def noise_vectors():
+    return [name for device in DEVICES.values() for w in device.widths for l in device.lengths for name in noise_names(device, w, l)]
 
 
 def instance(device, w, l):
@@ -138,7 +166,11 @@ def sweep_deck(corner):
 
     # The pfet gate and drain follow the sweep sources with the sign reversed, so
     # one nested sweep gives both polarities in magnitudes. vrail only measures current.
-    lines += ["vgs g 0 0", "vds d 0 0", "vrail rail 0 0", "egp gp 0 g 0 -1", "edp dp 0 d 0 -1"]
+    lines += ["vgs g 0 dc 0 ac 1", "vds d 0 0", "vrail rail 0 0", "egp gp 0 g 0 -1", "edp dp 0 d 0 -1"]
+
+    # The noise output is the sum of both sweep-source currents at one volt per
+    # ampere, so each device's own contribution is its drain current noise.
+    lines += ["hnfet sense 0 vds 1", "hpfet out sense vrail 1"]
     saves = ["v(g)", "v(d)", "v(gp)", "v(dp)", "i(vds)", "i(vrail)"]
     for device in DEVICES.values():
         for w in device.widths:
@@ -161,8 +193,29 @@ def sweep_deck(corner):
     lines.append(".control")
     for number, (vgs, vds) in enumerate(sweeps()):
         lines += [f"dc vgs {vgs[0]:g} {vgs[-1]:g} {VGS_STEP:g} vds {vds[0]:g} {vds[-1]:g} {vds[1] - vds[0]:g}", f"write sweep{number}.raw"]
+    lines += noise_loop()
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def noise_loop():
+    """Control lines that run .noise at every point of noise_grid and append each spectrum to noise.raw."""
+    # delete all drops the .save list of the sweeps. onoise_total keeps the
+    # integrated-noise plot from being empty, which ngspice calls an error, and
+    # destroy all restarts the plot numbering, so each spectrum lands in noise1.
+    lines = ["destroy all", "delete all", "save " + " ".join(noise_vectors()) + " onoise_total", "set appendwrite"]
+    low, high = FREQUENCIES
+    vgs_values, vds_values = noise_grid()
+    for vds in vds_values:
+        # A second frequency more than doubles the time of a run, so only the
+        # EXPONENT_VDS row has one. BSIM4 takes the flicker exponent from the
+        # model card, and read_noise checks that it holds along the row.
+        frequencies = f"lin 2 {low:g} {high:g}" if vds == EXPONENT_VDS else f"lin 1 {low:g} {low:g}"
+        lines.append(f"alter vds dc = {vds:g}")
+        for vgs in vgs_values:
+            # the final 1 (points per summary) keeps each device's own contributions
+            lines += [f"alter vgs dc = {vgs:g}", f"noise v(out) vgs {frequencies} 1", "setplot noise1", "write noise.raw", "destroy all"]
+    return lines
 
 
 def read_raw(path, vgs, vds, names):
@@ -237,11 +290,99 @@ def read_sweep(folder):
         arrays[f"{resistor}.w"] = np.array(list(widths))
         arrays[f"{resistor}.l"] = np.array(RESISTOR_LENGTHS)
         arrays[f"{resistor}.r"] = values
+
+    arrays.update(read_noise(folder))
+    return arrays
+
+
+def read_plots(path):
+    """Every plot of a binary raw file that ngspice appended to, as (plot name, vector names, values of shape points x vectors)."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise DesignError(f"{path}: not a readable raw file ({error})") from None
+    plots, position = [], 0
+    while position < len(data):
+        end = data.find(b"Binary:\n", position)
+        if end < 0:
+            raise DesignError(f"{path}: plot {len(plots) + 1} has no binary data")
+        header = data[position:end].decode(errors="replace").split("\n")
+        try:
+            fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+            count, length = int(fields["No. Variables"]), int(fields["No. Points"])
+            names = [line.split("\t")[2] for line in header if line.startswith("\t")]
+            plot = fields["Plotname"].strip()
+            real = fields["Flags"].strip() == "real"
+        except (KeyError, ValueError, IndexError) as error:
+            raise DesignError(f"{path}: header of plot {len(plots) + 1} is garbled ({error})") from None
+        start = end + len(b"Binary:\n")
+        size = count * length * 8
+        if not real or len(names) != count or start + size > len(data):
+            raise DesignError(f"{path}: plot {len(plots) + 1} is not {count} real vectors of {length} points")
+        values = np.frombuffer(data, dtype=np.float64, count=count * length, offset=start).reshape(length, count)
+        plots.append((plot, names, values))
+        position = start + size
+    return plots
+
+
+def read_noise(folder):
+    """Noise arrays per um from noise.raw of sweep_deck: channel thermal density, flicker density at FREQUENCIES[0]
+    and flicker exponent, the last found on the EXPONENT_VDS row and copied to every row."""
+    path = Path(folder) / "noise.raw"
+    plots = read_plots(path)
+    vgs, vds = noise_grid()
+    if len(plots) != len(vds) * len(vgs):
+        raise DesignError(f"{path}: {len(plots)} noise runs, {len(vds) * len(vgs)} expected")
+
+    # Contributions in the noise plot are amplitude densities, in V/sqrt(Hz) at one volt per ampere
+    wanted = noise_vectors()
+    exponent_row = int(np.flatnonzero(np.isclose(vds, EXPONENT_VDS))[0])
+    low, high = np.empty((len(vds), len(vgs), len(wanted))), np.empty((len(vgs), len(wanted)))
+    for k, (plot, names, values) in enumerate(plots):
+        row, column = divmod(k, len(vgs))
+        frequencies = FREQUENCIES if row == exponent_row else FREQUENCIES[:1]
+        where = f"{path}: noise run {k + 1} (|V_GS| = {vgs[column]:g} V, |V_DS| = {vds[row]:g} V)"
+        if plot != "Noise Spectral Density Curves" or names[0] != "frequency" or values.shape[0] != len(frequencies) \
+                or not np.allclose(values[:, 0], frequencies):
+            raise DesignError(f"{where} is not a noise spectrum at {' and '.join(f'{f:g}' for f in frequencies)} Hz")
+        index = {name.lower(): position for position, name in enumerate(names)}
+        missing = [name for name in wanted if name.lower() not in index]
+        if missing:
+            raise DesignError(f"{where} has no vector {missing[0]}")
+        spectrum = values[:, [index[name.lower()] for name in wanted]]
+        if not np.all(np.isfinite(spectrum)) or np.any(spectrum < 0):
+            raise DesignError(f"{where} has a noise density that is negative or not finite")
+        low[row, column] = spectrum[0] ** 2
+        if row == exponent_row:
+            high[column] = spectrum[1] ** 2
+
+    arrays = {"noise_vgs": vgs, "noise_vds": vds}
+    column = 0
+    for device in DEVICES.values():
+        blocks = {quantity: np.empty((len(device.widths), len(device.lengths), len(vds), len(vgs))) for quantity in NOISE_QUANTITIES}
+        for i, w in enumerate(device.widths):
+            for j, l in enumerate(device.lengths):
+                white, flicker = low[..., column], low[..., column + 1]
+                where = f"{path}: {device.name} W={w:g} L={l:g} at |V_DS| = {EXPONENT_VDS:g} V"
+                if np.any(np.abs(high[:, column] - white[exponent_row]) > WHITE_FLATNESS * white[exponent_row]):
+                    raise DesignError(f"{where}: the channel thermal noise changes between {FREQUENCIES[0]:g} and {FREQUENCIES[1]:g} Hz")
+                if np.any(flicker[exponent_row] <= 0) or np.any(high[:, column + 1] <= 0):
+                    raise DesignError(f"{where}: the flicker noise is zero, so its exponent can't be found")
+                exponent = np.log(flicker[exponent_row] / high[:, column + 1]) / np.log(FREQUENCIES[1] / FREQUENCIES[0])
+                if exponent.max() - exponent.min() > EXPONENT_SPREAD:
+                    raise DesignError(f"{where}: the flicker exponent moves from {exponent.min():.3f} to {exponent.max():.3f} "
+                                      "along the row, so the row can't stand for the grid")
+                blocks["sid_white_w"][i, j] = white / w
+                blocks["sid_flicker_w"][i, j] = flicker / w
+                blocks["flicker_ef"][i, j] = exponent
+                column += 2
+        for quantity, block in blocks.items():
+            arrays[f"{device.name}.{quantity}"] = block
     return arrays
 
 
 def check_sweep(arrays):
-    """Physical sanity of a fresh sweep, so that a dead C_gg or a flipped current never reaches a table."""
+    """Physical sanity of a fresh sweep, so that a dead C_gg, a flipped current or a noise run that missed its bias never reaches a table."""
     for device in DEVICES.values():
         current, capacitance = arrays[f"{device.name}.id_w"], arrays[f"{device.name}.cgg_w"]
         if np.any(current[..., -1, -1] <= 0):
@@ -257,6 +398,27 @@ def check_sweep(arrays):
             spread = capacitance[:, j].max(axis=(1, 2)) / capacitance[:, j].min(axis=(1, 2))
             if np.any(spread < 1.5):
                 raise DesignError(f"{device.name} L={l:g}: C_gg hardly moves with bias, so it is not being evaluated")
+
+        # noise densities
+        vgs, vds = arrays["noise_vgs"], arrays["noise_vds"]
+        flowing = on_noise_grid(arrays, current) > 0
+        for quantity in ("sid_white_w", "sid_flicker_w"):
+            bad = np.argwhere((arrays[f"{device.name}.{quantity}"] <= 0) & flowing)
+            if bad.size:
+                i, j, row, column = bad[0]
+                raise DesignError(f"{device.name} W={arrays[f'{device.name}.w'][i]:g} L={arrays[f'{device.name}.l'][j]:g}: "
+                                  f"{quantity} is zero or negative at |V_GS| = {vgs[column]:g} V, |V_DS| = {vds[row]:g} V, "
+                                  "where drain current flows")
+        white = np.where(flowing, arrays[f"{device.name}.sid_white_w"], np.nan)
+        spread = np.nanmax(white, axis=(2, 3)) / np.nanmin(white, axis=(2, 3))
+        if not np.all(spread >= NOISE_SPREAD):
+            raise DesignError(f"{device.name}: the white noise hardly moves with bias, so the noise runs did not follow the sweep")
+
+
+def on_noise_grid(arrays, block):
+    """A block on the table grid (..., V_DS, V_GS), linear onto the noise grid."""
+    rows = np.apply_along_axis(lambda values: np.interp(arrays["noise_vds"], arrays["vds"], values), -2, block)
+    return np.apply_along_axis(lambda values: np.interp(arrays["noise_vgs"], arrays["vgs"], values), -1, rows)
 
 
 # STORAGE
@@ -298,12 +460,26 @@ def layout(arrays):
                       for name, widths in RESISTORS.items() if f"{name}.w" in arrays},
         "quantities": list(QUANTITIES),
         "units": UNITS,
+        "noise": {
+            "quantities": list(NOISE_QUANTITIES),
+            "grid": {"vgs": {"start": float(arrays["noise_vgs"][0]), "stop": float(arrays["noise_vgs"][-1]),
+                             "count": len(arrays["noise_vgs"])},
+                     "vds": arrays["noise_vds"].tolist()},
+            "storage": "on the noise grid (noise_vgs, noise_vds in table.npz), not on the table grid; "
+                       "lookup interpolates there and gives nan outside it",
+            "frequencies": list(FREQUENCIES),
+            "flicker": f"S(f) = sid_flicker_w * ({FREQUENCIES[0]:g} / f) ** flicker_ef",
+            "exponent": f"found between the frequencies at every |V_GS| of |V_DS| = {EXPONENT_VDS:g} V and copied to the other rows, "
+                        "since BSIM4 takes it from the model card",
+            "source": "ngspice .noise, the id and 1overf contributions of each BSIM4 instance to its drain current",
+        },
     }
 
 
 def planned_layout():
     """layout() of a table that the current DEVICES, RESISTORS and grid would give."""
     arrays = {"vgs": grid(VGS_STEP), "vds": vds_grid()}
+    arrays["noise_vgs"], arrays["noise_vds"] = noise_grid()
     for device in DEVICES.values():
         arrays[f"{device.name}.w"], arrays[f"{device.name}.l"] = np.array(device.widths), np.array(device.lengths)
     for name, widths in RESISTORS.items():
@@ -311,11 +487,12 @@ def planned_layout():
     return layout(arrays)
 
 
-def points(arrays):
+def points(arrays, prefix=""):
+    """Device bias points on the table grid, or on the noise grid with prefix 'noise_'."""
     count = 0
     for device in DEVICES.values():
         if f"{device.name}.id_w" in arrays:
-            count += arrays[f"{device.name}.id_w"][..., 0, 0].size * len(arrays["vgs"]) * len(arrays["vds"])
+            count += arrays[f"{device.name}.id_w"][..., 0, 0].size * len(arrays[f"{prefix}vgs"]) * len(arrays[f"{prefix}vds"])
     return count
 
 
@@ -339,6 +516,7 @@ def build_corner(corner, out_dir="build/tables", build_id=None, ngspice_version=
         "ngspice": ngspice_version or version(),
         **layout(arrays),
         "points": points(arrays),
+        "noise_points": points(arrays, "noise_"),
         "build": {"id": build_id or f"{started:.6f}", "started": started, "finished": finished,
                   "wall_s": round(finished - started, 3)},
     }
@@ -393,6 +571,8 @@ class Table:
         self.folder = folder
         self.vgs = arrays["vgs"]
         self.vds = arrays["vds"]
+        self.noise_vgs = arrays["noise_vgs"]
+        self.noise_vds = arrays["noise_vds"]
         self._places = {}
 
     def __repr__(self):
@@ -444,7 +624,8 @@ class Table:
         return locate(self.vgs, vgs, "|V_GS|") + locate(self.vds, vds, "|V_DS|")
 
     def lookup(self, device, w, l, vgs, vds):
-        """Per-um values at a bias point (magnitudes for the pfet). Ratios are nan where no drain current flows."""
+        """Per-um values at a bias point (magnitudes for the pfet). Ratios are nan where no drain current flows,
+        and the noise densities are nan outside the noise grid (below its lowest |V_DS|)."""
         blocks = {quantity: self._block(device, w, l, quantity) for quantity in QUANTITIES}
         place = self._place(vgs, vds)
         values = {quantity: self._value(block, quantity, place) for quantity, block in blocks.items()}
@@ -452,6 +633,12 @@ class Table:
         values["gm_id"] = values["gm_w"] / values["id_w"] if flowing else math.nan
         values["gds_id"] = values["gds_w"] / values["id_w"] if flowing else math.nan
         values["ft"] = values["gm_w"] / (2 * math.pi * values["cgg_w"])
+
+        inside = all(axis[0] - 1e-9 <= value <= axis[-1] + 1e-9 for axis, value in ((self.noise_vgs, vgs), (self.noise_vds, vds)))
+        if inside:
+            place = locate(self.noise_vgs, vgs, "|V_GS|") + locate(self.noise_vds, vds, "|V_DS|")
+        for quantity in NOISE_QUANTITIES:
+            values[quantity] = self._value(self._block(device, w, l, quantity), quantity, place) if inside else math.nan
         return values
 
     def vgs_for(self, device, w, l, vds, id_w=None, gm_id=None):
@@ -537,8 +724,11 @@ def load(root, corner_name):
 
     try:
         meta = json.loads((folder / "meta.json").read_text())
-        if meta["format"] != FORMAT or meta["corner"]["name"] != corner_name:
-            raise ValueError(f"format {meta['format']} of corner {meta['corner']['name']}")
+        if meta["format"] != FORMAT:
+            raise DesignError(f"{folder}: the table has format {meta['format']}, not format {FORMAT} with the noise densities "
+                              "(rebuild it with python -m dumpling_bias.tables)")
+        if meta["corner"]["name"] != corner_name:
+            raise ValueError(f"corner {meta['corner']['name']}")
         devices, resistors = ({name: {"w": [float(value) for value in entry["w"]], "l": [float(value) for value in entry["l"]]}
                                for name, entry in meta[part].items()} for part in ("devices", "resistors"))
     except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError) as error:
@@ -560,11 +750,12 @@ def load(root, corner_name):
             raise DesignError(f"{folder / 'table.npz'}: {key} has a hole (NaN or inf) at index {tuple(int(k) for k in bad[0])}")
         return arrays[key]
 
+    axes = ("vgs", "vds", "noise_vgs", "noise_vds")
     try:
-        sizes = tuple(len(arrays[axis]) for axis in ("vgs", "vds"))
+        sizes = {axis: arrays[axis].size for axis in axes}
     except KeyError as error:
-        raise DesignError(f"{folder / 'table.npz'}: array {error} is missing") from None
-    for axis, size in zip(("vgs", "vds"), sizes):
+        raise DesignError(f"{folder / 'table.npz'}: array {error.args[0]} is missing") from None
+    for axis, size in sizes.items():
         values = need(axis, (size,))
         if size < 2 or np.any(np.diff(values) <= 0):
             raise DesignError(f"{folder / 'table.npz'}: {axis} is not a rising grid")
@@ -573,7 +764,9 @@ def load(root, corner_name):
         if not (np.allclose(widths, entry["w"]) and np.allclose(lengths, entry["l"])):
             raise DesignError(f"{folder}: sizes of {device} in meta.json and table.npz differ")
         for quantity in QUANTITIES:
-            need(f"{device}.{quantity}", (len(widths), len(lengths), sizes[1], sizes[0]))
+            need(f"{device}.{quantity}", (len(widths), len(lengths), sizes["vds"], sizes["vgs"]))
+        for quantity in NOISE_QUANTITIES:
+            need(f"{device}.{quantity}", (len(widths), len(lengths), sizes["noise_vds"], sizes["noise_vgs"]))
     for resistor, entry in resistors.items():
         widths, lengths = need(f"{resistor}.w", (len(entry["w"]),)), need(f"{resistor}.l", (len(entry["l"]),))
         if np.any(need(f"{resistor}.r", (len(widths), len(lengths))) <= 0):
@@ -582,11 +775,13 @@ def load(root, corner_name):
 
 
 # TEST SLICE
-def write_slice(table, out_dir, widths=(1.0,), lengths=(0.5, 1.0), vgs_step=0.05, vds_step=0.1):
-    """A small copy of a table on a coarser grid, in the format that load reads."""
+def write_slice(table, out_dir, widths=(1.0, 5.0), lengths=(0.5, 1.0), vgs_step=0.05, vds_step=0.1):
+    """A small copy of a table on a coarser grid, in the format that load reads. The noise grid is kept along V_DS."""
     keep_vgs = np.flatnonzero(np.isclose(table.vgs / vgs_step, np.round(table.vgs / vgs_step), atol=1e-6))
     keep_vds = np.flatnonzero(np.isclose(table.vds / vds_step, np.round(table.vds / vds_step), atol=1e-6))
-    arrays = {"vgs": table.vgs[keep_vgs], "vds": table.vds[keep_vds]}
+    keep_noise_vgs = np.flatnonzero(np.isclose(table.noise_vgs / vgs_step, np.round(table.noise_vgs / vgs_step), atol=1e-6))
+    arrays = {"vgs": table.vgs[keep_vgs], "vds": table.vds[keep_vds],
+              "noise_vgs": table.noise_vgs[keep_noise_vgs], "noise_vds": table.noise_vds}
     for device in table.devices():
         rows = [table._index(device, w, l) for w in widths for l in lengths]
         i = sorted({row[0] for row in rows})
@@ -594,8 +789,9 @@ def write_slice(table, out_dir, widths=(1.0,), lengths=(0.5, 1.0), vgs_step=0.05
         arrays[f"{device}.w"] = table.arrays[f"{device}.w"][i]
         arrays[f"{device}.l"] = table.arrays[f"{device}.l"][j]
         for quantity in QUANTITIES:
-            block = table.arrays[f"{device}.{quantity}"][np.ix_(i, j, keep_vds, keep_vgs)]
-            arrays[f"{device}.{quantity}"] = block
+            arrays[f"{device}.{quantity}"] = table.arrays[f"{device}.{quantity}"][np.ix_(i, j, keep_vds, keep_vgs)]
+        for quantity in NOISE_QUANTITIES:
+            arrays[f"{device}.{quantity}"] = table.arrays[f"{device}.{quantity}"][np.ix_(i, j, range(len(table.noise_vds)), keep_noise_vgs)]
     for resistor in table.meta["resistors"]:
         for part in ("w", "l", "r"):
             arrays[f"{resistor}.{part}"] = table.arrays[f"{resistor}.{part}"]
@@ -605,6 +801,7 @@ def write_slice(table, out_dir, widths=(1.0,), lengths=(0.5, 1.0), vgs_step=0.05
     meta["source"] = str(table.folder)
     meta.update(layout(arrays))
     meta["points"] = points(arrays)
+    meta["noise_points"] = points(arrays, "noise_")
     return write_folder(Path(out_dir) / table.corner, arrays, meta)
 
 
@@ -639,6 +836,42 @@ def simulate_point(corner, device, w, l, vgs, vds, folder):
     values = {key: found[name.lower()] for key, name in names.items()}
     values["id"] = -sign * values["id"]  # current into the drain source
     return values
+
+
+def simulate_noise(corner, device, w, l, vgs, vds, folder):
+    """Channel thermal density, flicker density at FREQUENCIES[0] and flicker exponent of one whole device
+    from its own .noise run, with the source at ground. Densities in A^2/Hz."""
+    if device not in DEVICES:
+        raise DesignError(f"unknown device '{device}' (known: {', '.join(DEVICES)})")
+    entry = DEVICES[device]
+    sign = 1 if entry.polarity == "n" else -1
+    prefix = f"onoise.m.xdut.{entry.model}"
+    low, high = FREQUENCIES
+    deck = "\n".join([
+        f"* noise of {device} w={w:g} l={l:g} at |vgs|={vgs:g} |vds|={vds:g}",
+        models.header(corner).rstrip(),
+        f"vg g 0 dc {sign * vgs:g} ac 1",
+        f"vd d 0 {sign * vds:g}",
+        "hsense out 0 vd 1",
+        f"xdut d g 0 0 {entry.subcircuit} w={w:g} l={l:g}",
+        ".control",
+        f"noise v(out) vg lin 2 {low:g} {high:g} 1",
+        "setplot noise1",
+        f'let white = "{prefix}.id"',
+        f'let flicker = "{prefix}.1overf"',
+        "print white[0] flicker[0] flicker[1]",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    text = run(deck, folder, "noise")
+    found = {match[1].lower(): float(match[2]) for match in re.finditer(rf"(?m)^\s*(\S+)\s*=\s*({_NUMBER})\s*$", text)}
+    missing = [name for name in ("white[0]", "flicker[0]", "flicker[1]") if name not in found]
+    if missing:
+        raise DesignError(f"ngspice printed no {', '.join(missing)} in {folder}")
+    if found["flicker[0]"] <= 0 or found["flicker[1]"] <= 0:
+        raise DesignError(f"{device} w={w:g} l={l:g}: the flicker noise is zero in {folder}")
+    return {"sid_white": found["white[0]"] ** 2, "sid_flicker": found["flicker[0]"] ** 2,
+            "flicker_ef": 2 * math.log(found["flicker[0]"] / found["flicker[1]"]) / math.log(high / low)}
 
 
 # COMMAND LINE

@@ -12,6 +12,7 @@ from dumpling_bias.errors import DesignError
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = ROOT / "tests/cases/tables"
 SPEC = ROOT / "signoff/pad_channel.limits.toml"
+BOLTZMANN = 1.380649e-23
 
 
 @pytest.fixture(scope="module")
@@ -34,11 +35,50 @@ def corner(name):
     return spec.load(SPEC).corner(name)
 
 
+def gamma(table):
+    """Excess noise factor of the nfet at the sanity point, from S_id = 4 k T gamma gm."""
+    values = table.lookup("nfet_01v8", 5, 0.5, 0.7, 0.9)
+    return values["sid_white_w"] / (4 * BOLTZMANN * (corner("tt").temp + 273.15) * values["gm_w"])
+
+
+def raw_plot(names, values, plot="Noise Spectral Density Curves"):
+    header = ["Title: test", f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(values)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    return ("\n".join(header) + "\nBinary:\n").encode() + np.asarray(values, dtype=np.float64).tobytes()
+
+
+def noise_file(folder, change=None):
+    """A noise.raw as the noise loop of sweep_deck writes it, white 1e-12 and flicker 1e-10 (1e-11 at 1 MHz) V/sqrt(Hz)
+    everywhere. change(run, names, values) may edit a run in place."""
+    vgs, vds = tables.noise_grid()
+    plots = []
+    for run in range(len(vgs) * len(vds)):
+        names = ["frequency"] + tables.noise_vectors()
+        frequencies = tables.FREQUENCIES if vds[run // len(vgs)] == tables.EXPONENT_VDS else tables.FREQUENCIES[:1]
+        values = np.empty((len(frequencies), len(names)))
+        values[:, 0] = frequencies
+        values[:, 1::2] = 1e-12
+        values[:, 2::2] = np.array([[1e-10], [1e-11]])[:len(frequencies)]
+        if change:
+            change(run, names, values)
+        plots.append(raw_plot(names, values))
+    folder.mkdir(exist_ok=True)
+    (folder / "noise.raw").write_bytes(b"".join(plots))
+    return folder
+
+
+def exponent_run(column):
+    return tables.NOISE_VDS.index(tables.EXPONENT_VDS) * len(tables.noise_grid()[0]) + column
+
+
 # LOOKUP
 def test_grid_point_returns_stored_values(table):
     i, j = list(table.vds).index(0.6), list(table.vgs).index(0.9)
     values = table.lookup("nfet_01v8", 1, 1, 0.9, 0.6)
     for quantity in tables.QUANTITIES:
+        assert values[quantity] == table.arrays[f"nfet_01v8.{quantity}"][0, 1, i, j]
+    i, j = list(table.noise_vds).index(0.6), list(table.noise_vgs).index(0.9)
+    for quantity in tables.NOISE_QUANTITIES:
         assert values[quantity] == table.arrays[f"nfet_01v8.{quantity}"][0, 1, i, j]
     assert values["gm_id"] == pytest.approx(values["gm_w"] / values["id_w"])
     assert values["ft"] == pytest.approx(values["gm_w"] / (2 * math.pi * values["cgg_w"]))
@@ -52,6 +92,25 @@ def test_interpolation_between_grid_points(table):
     low, high, middle = (table.lookup("nfet_01v8", 1, 1, 1.0, vds) for vds in (0.8, 0.9, 0.85))
     assert middle["id_w"] == pytest.approx((low["id_w"] + high["id_w"]) / 2)
     assert low["id_w"] < middle["id_w"] < high["id_w"]
+
+
+def test_noise_between_grid_points(table):
+    low, high, middle = (table.lookup("pfet_01v8", 5, 0.5, vgs, 0.8) for vgs in (1.2, 1.25, 1.225))
+    for quantity in ("sid_white_w", "sid_flicker_w"):
+        assert middle[quantity] == pytest.approx(math.sqrt(low[quantity] * high[quantity]))
+
+    low, high, middle = (table.lookup("nfet_01v8", 5, 0.5, 0.7, vds) for vds in (0.8, 1.2, 1.0))
+    for quantity in ("sid_white_w", "sid_flicker_w"):
+        assert middle[quantity] == pytest.approx(math.sqrt(low[quantity] * high[quantity]))
+    assert middle["flicker_ef"] == pytest.approx((low["flicker_ef"] + high["flicker_ef"]) / 2)
+
+
+def test_noise_below_the_noise_grid(table):
+    edge = table.lookup("nfet_01v8", 1, 1, 0.9, table.noise_vds[0])
+    below = table.lookup("nfet_01v8", 1, 1, 0.9, table.noise_vds[0] - 1e-6)
+    assert all(edge[quantity] > 0 for quantity in tables.NOISE_QUANTITIES)
+    assert all(math.isnan(below[quantity]) for quantity in tables.NOISE_QUANTITIES)
+    assert below["id_w"] > 0
 
 
 @pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
@@ -151,6 +210,32 @@ def test_strong_inversion_hand_check(table):
     assert (above - below) / (2 * step) == pytest.approx(values["gm_w"], rel=0.03)
 
 
+@pytest.mark.parametrize("scale, passes", [(1, True), (2, False), (0.5, False)])
+def test_white_noise_against_gm(copy, scale, passes):
+    # The model gives gamma = 1.85 here, so a density off by two in either direction leaves 1 to 2
+    arrays = stored(copy)
+    arrays["nfet_01v8.sid_white_w"] *= scale
+    np.savez_compressed(copy / "tt" / "table.npz", **arrays)
+    assert (1.0 <= gamma(tables.load(copy, "tt")) <= 2.0) == passes
+
+
+def test_flicker_noise_falls_with_frequency(table):
+    for device, vgs in (("nfet_01v8", 0.7), ("pfet_01v8", 1.2)):
+        values = table.lookup(device, 5, 0.5, vgs, 0.9)
+        assert 0.6 <= values["flicker_ef"] <= 1.5
+        density = [values["sid_flicker_w"] * (1e3 / f) ** values["flicker_ef"] for f in (1e3, 1e4, 1e5, 1e6)]
+        assert density == sorted(density, reverse=True)
+
+
+@pytest.mark.parametrize("device, w, l, vgs", [("nfet_01v8", 5, 0.5, 0.7), ("pfet_01v8", 1, 1, 1.2)])
+def test_single_ngspice_noise_point_matches_slice(table, tmp_path, device, w, l, vgs):
+    values = tables.simulate_noise(corner("tt"), device, w, l, vgs, 0.9, tmp_path / "noise")
+    expected = table.lookup(device, w, l, vgs, 0.9)
+    assert values["sid_white"] == pytest.approx(expected["sid_white_w"] * w, rel=0.05)
+    assert values["sid_flicker"] == pytest.approx(expected["sid_flicker_w"] * w, rel=0.05)
+    assert values["flicker_ef"] == pytest.approx(expected["flicker_ef"], rel=0.05)
+
+
 @pytest.mark.parametrize("device, vgs", [("nfet_01v8", 0.9), ("pfet_01v8", 1.2)])
 def test_single_ngspice_point_matches_slice(table, tmp_path, device, vgs):
     values = tables.simulate_point(corner("tt"), device, 1, 1, vgs, 0.9, tmp_path / "point")
@@ -174,10 +259,18 @@ def test_missing_file(copy, name):
         tables.load(copy, "tt")
 
 
-@pytest.mark.parametrize("name, text", [("meta.json", "{not json"), ("meta.json", '{"format": 1}'), ("table.npz", "garbage")])
+@pytest.mark.parametrize("name, text", [("meta.json", "{not json"), ("meta.json", '{"format": 2}'), ("table.npz", "garbage")])
 def test_garbled_file(copy, name, text):
     (copy / "tt" / name).write_text(text)
     with pytest.raises(DesignError, match="garbled"):
+        tables.load(copy, "tt")
+
+
+def test_table_of_the_format_without_noise(copy):
+    meta = json.loads((copy / "tt" / "meta.json").read_text())
+    meta["format"] = 1
+    (copy / "tt" / "meta.json").write_text(json.dumps(meta))
+    with pytest.raises(DesignError, match="format 1, not format 2 with the noise densities"):
         tables.load(copy, "tt")
 
 
@@ -201,6 +294,44 @@ def test_table_with_a_missing_vector(copy):
     del arrays["nfet_01v8.cgg_w"]
     np.savez_compressed(copy / "tt" / "table.npz", **arrays)
     with pytest.raises(DesignError, match="nfet_01v8.cgg_w is missing"):
+        tables.load(copy, "tt")
+
+
+@pytest.mark.parametrize("name", ["nfet_01v8.sid_white_w", "pfet_01v8.sid_flicker_w", "nfet_01v8.flicker_ef", "noise_vds"])
+def test_table_without_noise(copy, name):
+    arrays = stored(copy)
+    del arrays[name]
+    np.savez_compressed(copy / "tt" / "table.npz", **arrays)
+    with pytest.raises(DesignError, match=f"{name} is missing"):
+        tables.load(copy, "tt")
+
+
+def test_noise_with_a_nan_hole(copy):
+    arrays = stored(copy)
+    arrays["pfet_01v8.flicker_ef"][1, 0, 3, 7] = np.nan
+    np.savez_compressed(copy / "tt" / "table.npz", **arrays)
+    with pytest.raises(DesignError, match=r"pfet_01v8.flicker_ef has a hole .* \(1, 0, 3, 7\)"):
+        tables.load(copy, "tt")
+
+
+@pytest.mark.parametrize("name, change", [
+    ("nfet_01v8.sid_white_w", lambda array: array[..., :-1]),
+    ("pfet_01v8.sid_flicker_w", lambda array: array[:, :, :-1]),
+    ("noise_vgs", lambda array: array[:-1]),
+])
+def test_noise_of_the_wrong_shape(copy, name, change):
+    arrays = stored(copy)
+    arrays[name] = change(arrays[name])
+    np.savez_compressed(copy / "tt" / "table.npz", **arrays)
+    with pytest.raises(DesignError, match="has shape"):
+        tables.load(copy, "tt")
+
+
+def test_noise_grid_that_does_not_rise(copy):
+    arrays = stored(copy)
+    arrays["noise_vds"][[3, 4]] = arrays["noise_vds"][[4, 3]]
+    np.savez_compressed(copy / "tt" / "table.npz", **arrays)
+    with pytest.raises(DesignError, match="noise_vds is not a rising grid"):
         tables.load(copy, "tt")
 
 
@@ -247,6 +378,124 @@ def test_sweep_check_of_current_sign(copy):
     arrays["pfet_01v8.id_w"] *= -1
     with pytest.raises(DesignError, match="pfet_01v8: drain current"):
         tables.check_sweep(arrays)
+
+
+@pytest.mark.parametrize("quantity, value, passes", [
+    ("sid_white_w", 0.0, False), ("sid_flicker_w", -1e-30, False), ("sid_white_w", 1e-300, True), ("sid_flicker_w", 1e-300, True)])
+def test_sweep_check_of_noise_sign(copy, quantity, value, passes):
+    arrays = stored(copy)
+    arrays[f"pfet_01v8.{quantity}"][1, 0, 6, 20] = value
+    if passes:
+        tables.check_sweep(arrays)
+    else:
+        with pytest.raises(DesignError, match=rf"pfet_01v8 W=5 L=0.5: {quantity} is zero or negative at \|V_GS\| = 1 V, \|V_DS\| = 0.4 V"):
+            tables.check_sweep(arrays)
+
+
+def test_sweep_check_allows_no_noise_where_no_current_flows(copy):
+    arrays = stored(copy)
+    arrays["nfet_01v8.id_w"][..., 0] = 0  # V_GS = 0, on both grids
+    arrays["nfet_01v8.sid_white_w"][..., 0] = 0
+    arrays["nfet_01v8.sid_flicker_w"][..., 0] = 0
+    tables.check_sweep(arrays)
+
+
+@pytest.mark.parametrize("spread, passes", [(9.9, False), (10.1, True)])
+def test_sweep_check_of_noise_that_does_not_follow_the_bias(copy, spread, passes):
+    arrays = stored(copy)
+    white = arrays["nfet_01v8.sid_white_w"]
+    white[0, 1] = np.where(np.arange(white.shape[-1]) % 2, spread, 1.0) * 1e-24
+    if passes:
+        tables.check_sweep(arrays)
+    else:
+        with pytest.raises(DesignError, match="white noise hardly moves"):
+            tables.check_sweep(arrays)
+
+
+def test_noise_file(tmp_path):
+    arrays = tables.read_noise(noise_file(tmp_path))
+    vgs, vds = tables.noise_grid()
+    device = tables.DEVICES["pfet_01v8"]
+    white = arrays["pfet_01v8.sid_white_w"]
+    assert white.shape == (len(device.widths), len(device.lengths), len(vds), len(vgs))
+    assert white[2, 0, 0, 0] == pytest.approx(1e-24 / device.widths[2])
+    assert arrays["pfet_01v8.sid_flicker_w"][0, 0, 0, 0] == pytest.approx(1e-20 / device.widths[0])
+    assert arrays["nfet_01v8.flicker_ef"] == pytest.approx(np.full(white.shape, 2 / 3))
+
+
+@pytest.mark.parametrize("rise, passes", [(1.009, True), (1.011, False), (0.991, True), (0.989, False)])
+def test_noise_file_with_white_noise_that_moves_with_frequency(tmp_path, rise, passes):
+    def change(run, names, values):
+        if run == exponent_run(5):
+            values[1, 1] *= math.sqrt(rise)
+
+    folder = noise_file(tmp_path, change)
+    if passes:
+        tables.read_noise(folder)
+    else:
+        with pytest.raises(DesignError, match="nfet_01v8 W=1 L=0.15 at .*: the channel thermal noise changes"):
+            tables.read_noise(folder)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.009, True), (0.011, False), (-0.009, True), (-0.011, False)])
+def test_noise_file_with_a_flicker_exponent_that_moves_along_the_row(tmp_path, shift, passes):
+    def change(run, names, values):
+        if run == exponent_run(20):
+            values[1, -1] *= 1000 ** (-shift / 2)
+
+    folder = noise_file(tmp_path, change)
+    if passes:
+        assert tables.read_noise(folder)["pfet_01v8.flicker_ef"][2, 7, 0, 20] == pytest.approx(2 / 3 + shift)
+    else:
+        with pytest.raises(DesignError, match="pfet_01v8 W=5 L=8 .*: the flicker exponent moves from 0.6(56|67) to 0.6(67|78)"):
+            tables.read_noise(folder)
+
+
+def test_noise_file_with_a_missing_vector(tmp_path):
+    def change(run, names, values):
+        if run == 30:
+            names[-1] = "onoise.m.nokit"
+
+    with pytest.raises(DesignError, match=r"noise run 31 .* has no vector onoise.m.xpfet_01v8_w5_l8.msky130_fd_pr__pfet_01v8.1overf"):
+        tables.read_noise(noise_file(tmp_path, change))
+
+
+@pytest.mark.parametrize("run, column, value, match", [
+    (exponent_run(3), 0, 2e6, r"not a noise spectrum at 1000 and 1e\+06 Hz"),
+    (3, 0, 2e3, "not a noise spectrum at 1000 Hz"),
+    (exponent_run(3), 2, 0.0, "the flicker noise is zero"),
+    (3, 1, -1e-12, "negative or not finite"),
+    (3, 1, np.inf, "negative or not finite"),
+])
+def test_noise_file_with_a_bad_spectrum(tmp_path, run, column, value, match):
+    def change(number, names, values):
+        if number == run:
+            values[-1, column] = value
+
+    with pytest.raises(DesignError, match=match):
+        tables.read_noise(noise_file(tmp_path, change))
+
+
+def test_noise_file_with_a_run_missing(tmp_path):
+    path = noise_file(tmp_path) / "noise.raw"
+    data = path.read_bytes()
+    path.write_bytes(data[:data.rfind(b"Title:")])
+    count = len(tables.NOISE_VDS) * len(tables.noise_grid()[0])
+    with pytest.raises(DesignError, match=f"{count - 1} noise runs, {count} expected"):
+        tables.read_noise(tmp_path)
+
+
+@pytest.mark.parametrize("cut", [100, -100])
+def test_truncated_noise_file(tmp_path, cut):
+    path = noise_file(tmp_path) / "noise.raw"
+    path.write_bytes(path.read_bytes()[:cut])
+    with pytest.raises(DesignError, match="has no binary data|is not 97 real vectors"):
+        tables.read_noise(tmp_path)
+
+
+def test_missing_noise_file(tmp_path):
+    with pytest.raises(DesignError, match="noise.raw: not a readable raw file"):
+        tables.read_noise(tmp_path)
 
 
 def test_missing_raw_files(tmp_path):
@@ -356,3 +605,8 @@ def test_vgs_for_gm_id_takes_the_strong_inversion_side(table, device):
         assert vgs > peak
         assert table.lookup(device, 1.0, 1.0, vgs, 0.9)["gm_id"] == pytest.approx(target, rel=1e-3)
     assert table.vgs_for(device, 1.0, 1.0, 0.9, gm_id=8.0) > table.vgs_for(device, 1.0, 1.0, 0.9, gm_id=12.0)
+
+
+def test_fallback_operating_point_counts_as_an_error():
+    assert tables._ERROR.search("Note: Transient op started")
+    assert not tables._ERROR.search("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000")
