@@ -13,8 +13,8 @@ TOLERANCE = 0.10  # of the prediction
 BENCH = Path("benches/bias_supply.sp")
 NETLIST = Path("cells/bias_gen.spice")
 DESIGN = Path("design/bias_gen.toml")
-AMMETERS = {"isrc_fold": "vfold", "isrc_vbl": "vvbl", "isrc_rep": "vrep",
-            "isnk_load": "vload", "isnk_a1": "va1", "isnk_ota2": "vota2"}
+AMMETERS = {"isrc_fold": "vfold", "isrc_rep": "vrep", "isnk_load": "vload", "isnk_v0": "vv0",
+            "isnk_a1": "va1", "isnk_a2": "va2", "isnk_a3": "va3"}
 REFERENCE_DEVICE = "MPB"  # carries I_ref through the source resistor
 
 _PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.I)
