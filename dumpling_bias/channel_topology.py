@@ -1,0 +1,175 @@
+from .bias import Bias
+
+PORTS = ["in", "out", "trim2", "trim1", "trim0", "gtrim1", "gtrim0", "vdd", "vss"]
+BIAS_PORTS = ["vdd", "vss", "isrc_fold", "isrc_rep", "isnk_load", "isnk_v0", "isnk_a1", "isnk_a2", "isnk_a3"]
+BIAS_NETS = {"vdd": "vdd", "vss": "vss", "isrc_fold": "vbn", "isrc_rep": "vgf", "isnk_load": "vbp", "isnk_v0": "v0r",
+             "isnk_a1": "vr1", "isnk_a2": "vr2", "isnk_a3": "vr3"}
+TRIM_BITS = ("trim0", "trim1", "trim2")
+GAIN_BITS = ("gtrim0", "gtrim1")
+MIM = "cap_mim_m3_1"
+RES = "res_high_po_0p69"
+P, N = "pfet_01v8", "nfet_01v8"
+
+
+def _pfet(devices, name, w, l, nf, d, g, s="vdd", b="vdd", group=None, about=""):
+    return devices.add(name, P, w, l, nf, dict(d=d, g=g, s=s, b=b), group or name.lower(), about)
+
+
+def _nfet(devices, name, w, l, nf, d, g, s="vss", group=None, about=""):
+    return devices.add(name, N, w, l, nf, dict(d=d, g=g, s=s, b="vss"), group or name.lower(), about)
+
+
+def _switch(devices, name, a, b, on_high, bit, size, group):
+    """Transmission gate between a and b, closed while the bit is high (on_high) or low."""
+    high, low = (bit, f"{bit}_b") if on_high else (f"{bit}_b", bit)
+    w, l, nf = size
+    _nfet(devices, f"{name}N", w, l, nf, a, high, b, group=f"{group}_n")
+    _pfet(devices, f"{name}P", w, l, nf, a, low, b, group=f"{group}_p")
+
+
+def _resistor(devices, name, a, b, length, segments, group, about=""):
+    return devices.add(name, RES, 0.69, length, segments, dict(p=a, n=b, b="vss"), group, about)
+
+
+def _capacitor(devices, name, top, bottom, side, units, group, about=""):
+    return devices.add(name, MIM, side, side, units, dict(c0=top, c1=bottom), group, about)
+
+
+def _trimmed_resistor(devices, name, a, b, base, step, bits, switch, group):
+    """Base segment and binary steps in series. A closed switch shorts its step, so a high bit adds it."""
+    nodes = [a] + [f"{name.lower()}_t{k}" for k in range(len(bits))] + [b]
+    _resistor(devices, name, nodes[0], nodes[1], base["l"], base["segments"], group)
+    for k, bit in enumerate(bits):
+        left, right = nodes[k + 1], nodes[k + 2]
+        _resistor(devices, f"{name}_T{k}", left, right, step["l"], step["segments"] * 2 ** k, group)
+        _switch(devices, f"S{name}_T{k}", left, right, False, bit, switch, "switch")
+
+
+def _trimmed_capacitor(devices, name, top, bottom, base_units, step_side, side, bits, switch, group):
+    """Base capacitor and binary steps in parallel. A high bit closes the switch in series with its step."""
+    _capacitor(devices, name, top, bottom, side, base_units, group)
+    for k, bit in enumerate(bits):
+        node = f"{name.lower()}_t{k}"
+        _capacitor(devices, f"{name}_T{k}", top, node, step_side, 2 ** k, group)
+        _switch(devices, f"S{name}_T{k}", node, bottom, True, bit, switch, "switch")
+
+
+def _amplifier(devices, stage, size, vin, vout):
+    """Two-stage inverting amplifier: tail-less pfet input against its replica level, nfet mirror, nfet output."""
+    a = f"A{stage}"
+    n1, n2, zero, diode, level = f"a{stage}_n1", f"a{stage}_n2", f"a{stage}_z", f"vr{stage}", f"vr{stage}_f"
+    inp, mirror, out, line = size["input"], size["mirror"], size["output"], size["level_filter"]
+    _pfet(devices, f"{a}_MD", inp["w"], inp["l"], size["diode_nf"], diode, diode, group=f"a{stage}_in",
+          about="replica diode, sets the virtual ground")
+    _resistor(devices, f"{a}_RL", diode, level, line["r"]["l"], line["r"]["segments"], "resistors",
+              "filters the replica level")
+    _pfet(devices, f"{a}_CL", line["c"]["w"], line["c"]["l"], line["c"]["nf"], "vdd", level, group="mos_caps_p",
+          about="replica level filter capacitor")
+    _pfet(devices, f"{a}_MIN", inp["w"], inp["l"], inp["nf"], n1, vin, group=f"a{stage}_in", about="signal input")
+    _pfet(devices, f"{a}_MREF", inp["w"], inp["l"], inp["nf"], n2, level, group=f"a{stage}_in")
+    sources = (f"a{stage}_s1", f"a{stage}_s2") if "source" in mirror else ("vss", "vss")
+    _nfet(devices, f"{a}_MN1", mirror["w"], mirror["l"], mirror["nf"], n1, n1, sources[0], group=f"a{stage}_mirror")
+    _nfet(devices, f"{a}_MN2", mirror["w"], mirror["l"], mirror["nf"], n2, n1, sources[1], group=f"a{stage}_mirror")
+    if "source" in mirror:
+        for k, node in enumerate(sources):
+            _resistor(devices, f"{a}_RM{k + 1}", node, "vss", mirror["source"]["l"], mirror["source"]["segments"],
+                      "resistors", "mirror source, divides the mirror noise" if k == 0 else "")
+    _nfet(devices, f"{a}_MO", out["w"], out["l"], out["nf"], vout, n2, group=f"a{stage}_out", about="output stage")
+    _pfet(devices, f"{a}_ML", inp["w"], inp["l"], size["load_nf"], vout, diode, group=f"a{stage}_in",
+          about="output load, on the unfiltered diode, so its drain cannot feed the output back into the filtered level")
+    _capacitor(devices, f"{a}_CC", vout, zero, size["cc_side"], size["cc_units"], "caps", "Miller capacitor")
+    _resistor(devices, f"{a}_RZ", zero, n2, size["rz"]["l"], size["rz"]["segments"], "resistors", "nulling resistor")
+
+
+def topology(size):
+    """Every device of the channel, from the sizes that the sizing chose."""
+    devices = Bias()
+    csa = size["csa"]
+
+    # CSA
+    _pfet(devices, "M1", 5.0, csa["l1"], csa["m1_nf"], "fold", "in", group="m1", about="input device")
+    _nfet(devices, "M2", csa["m2"]["w"], csa["m2"]["l"], csa["m2"]["nf"], "fold", "vbn_f", "m2s", group="m2",
+          about="fold sink")
+    _nfet(devices, "M2D", csa["m2"]["w"], csa["m2"]["l"], csa["m2"]["diode_nf"], "vbn", "vbn", "m2ds", group="m2",
+          about="fold sink diode")
+    degeneration = csa["degeneration"]
+    for k in range(degeneration["parallel"]):
+        _resistor(devices, f"RS2_{k}", "m2s", "vss", degeneration["r"]["l"], degeneration["r"]["segments"], "resistors",
+                  "M2 source, one of the parallel pieces" if k == 0 else "")
+    _resistor(devices, "RS2D", "m2ds", "vss", degeneration["diode"]["l"], degeneration["diode"]["segments"],
+              "resistors", "M2 diode source, k times the M2 source")
+    _nfet(devices, "M3", csa["m3"]["w"], csa["m3"]["l"], csa["m3"]["nf"], "csa_out", "vcn_f", "fold", group="m3")
+    _pfet(devices, "M4", csa["m4"]["w"], csa["m4"]["l"], csa["m4"]["nf"], "csa_out", "vcp_f", "x5", group="m4")
+    _pfet(devices, "M5", csa["m5"]["w"], csa["m5"]["l"], csa["m5"]["nf"], "x5", "vbp_f", group="m5", about="load")
+    _pfet(devices, "M5D", csa["m5"]["w"], csa["m5"]["l"], csa["m5"]["diode_nf"], "vbp", "vbp", group="m5",
+          about="load diode")
+
+    # filtered gate lines
+    line = csa["gate_line"]
+    _resistor(devices, "RG2", "vbn", "vbn_f", line["r"]["l"], line["r"]["segments"], "resistors", "M2 gate filter")
+    _nfet(devices, "CG2", line["c_n"]["w"], line["c_n"]["l"], line["c_n"]["nf"], "vss", "vbn_f", group="mos_caps_n",
+          about="M2 gate filter capacitor")
+    _resistor(devices, "RG5", "vbp", "vbp_f", line["r"]["l"], line["r"]["segments"], "resistors", "M5 gate filter")
+    _pfet(devices, "CG5", line["c_p"]["w"], line["c_p"]["l"], line["c_p"]["nf"], "vdd", "vbp_f", group="mos_caps_p",
+          about="M5 gate filter capacitor")
+
+    # cascode gates
+    cascode = csa["cascode_bias"]
+    _pfet(devices, "MBN", csa["m5"]["w"], csa["m5"]["l"], csa["m5"]["diode_nf"], "vcn", "vbp_f", group="m5",
+          about="feeds the M3 gate")
+    _nfet(devices, "M3D", csa["m3"]["w"], csa["m3"]["l"], cascode["m3d_nf"], "vcn", "vcn", "xcn", group="m3")
+    _resistor(devices, "RCN", "xcn", "vss", cascode["rn"]["l"], cascode["rn"]["segments"], "resistors",
+              "sets V_DS of M2")
+    _nfet(devices, "MBP", csa["m2"]["w"], csa["m2"]["l"], csa["m2"]["diode_nf"], "vcp", "vbn_f", "mbps", group="m2",
+          about="feeds the M4 gate")
+    _resistor(devices, "RS2B", "mbps", "vss", degeneration["diode"]["l"], degeneration["diode"]["segments"],
+              "resistors")
+    _pfet(devices, "M4D", csa["m4"]["w"], csa["m4"]["l"], cascode["m4d_nf"], "vcp", "vcp", "xcp", group="m4")
+    _resistor(devices, "RCP", "vdd", "xcp", cascode["rp"]["l"], cascode["rp"]["segments"], "resistors",
+              "sets V_SD of M5")
+    _resistor(devices, "RFN", "vcn", "vcn_f", cascode["filter"]["l"], cascode["filter"]["segments"], "resistors",
+              "M3 gate filter, because the fold node follows the M3 gate")
+    _nfet(devices, "CCN", line["c_n"]["w"], line["c_n"]["l"], cascode["c_nf"], "vss", "vcn_f", group="mos_caps_n",
+          about="M3 gate filter capacitor")
+    _resistor(devices, "RFP", "vcp", "vcp_f", cascode["filter"]["l"], cascode["filter"]["segments"], "resistors",
+              "M4 gate filter")
+    _pfet(devices, "CCP", line["c_p"]["w"], line["c_p"]["l"], cascode["c_nf"], "vdd", "vcp_f", group="mos_caps_p",
+          about="M4 gate filter capacitor")
+
+    # MF, replica and pole-zero
+    pz = size["pole_zero"]
+    _nfet(devices, "MF", pz["w"], pz["l"], pz["mf_nf"], "in", "vgf", "csa_out", group="mf", about="discharges C_F")
+    _nfet(devices, "MR", pz["w"], pz["l"], pz["mf_nf"], "vgf", "vgf", "v0r", group="mf", about="MF replica diode")
+    _nfet(devices, "MZ", pz["w"], pz["l"], pz["mf_nf"] * pz["n"], "vg1", "vgf", "csa_out", group="mf",
+          about="Mzero, N times MF")
+    _pfet(devices, "MV", 5.0, csa["l1"], pz["v0_nf"], "v0r", "v0r", group="m1", about="copy of the CSA input level")
+    _nfet(devices, "CGF", line["c_n"]["w"], line["c_n"]["l"], pz["cgf_nf"], "vss", "vgf", group="mos_caps_n",
+          about="holds the MF gate")
+    _capacitor(devices, "CF", "in", "csa_out", pz["cf_side"], pz["cf_units"], "caps", "feedback capacitor C_F")
+    _capacitor(devices, "C1", "csa_out", "vg1", pz["cf_side"], pz["cf_units"] * pz["n"], "caps", "C1 = N C_F")
+
+    # trim inverters
+    for bit in TRIM_BITS + GAIN_BITS:
+        _pfet(devices, f"I{bit.upper()}P", 1.0, 0.15, 2, f"{bit}_b", bit, group="logic_p")
+        _nfet(devices, f"I{bit.upper()}N", 1.0, 0.15, 2, f"{bit}_b", bit, group="logic_n")
+
+    # SHAPER
+    shaper, switch = size["shaper"], size["switch"]
+    _amplifier(devices, 1, size["a1"], "vg1", "s1")
+    _trimmed_resistor(devices, "R1", "s1", "vg1", shaper["r1"]["base"], shaper["r1"]["step"], TRIM_BITS, switch,
+                      "resistors")
+    _capacitor(devices, "CF1", "s1", "vg1", shaper["cf1_side"], shaper["cf1_units"], "caps", "stage 1 feedback")
+
+    _amplifier(devices, 2, size["a2"], "vg2", "s2")
+    _resistor(devices, "RIN2", "s1", "vg2", shaper["r_in2"]["l"], shaper["r_in2"]["segments"], "resistors")
+    _resistor(devices, "RF2", "s2", "vg2", shaper["r_f2"]["l"], shaper["r_f2"]["segments"], "resistors")
+    _trimmed_capacitor(devices, "CF2", "s2", "vg2", shaper["cf2"]["units"], shaper["cf2"]["step_side"],
+                       shaper["cf2"]["side"], TRIM_BITS, switch, "caps")
+
+    _amplifier(devices, 3, size["a3"], "vg3", "out")
+    _trimmed_resistor(devices, "RIN3", "s2", "vg3", shaper["r_in3"]["base"], shaper["r_in3"]["step"], GAIN_BITS,
+                      switch, "resistors")
+    _resistor(devices, "RF3", "out", "vg3", shaper["r_f3"]["l"], shaper["r_f3"]["segments"], "resistors")
+    _trimmed_capacitor(devices, "CF3", "out", "vg3", shaper["cf3"]["units"], shaper["cf3"]["step_side"],
+                       shaper["cf3"]["side"], TRIM_BITS, switch, "caps")
+    return devices
