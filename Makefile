@@ -1,25 +1,39 @@
 SHELL := /bin/bash
-PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pad_channel.toml
 
 # Prints the wall time of a step and keeps its exit code.
 stage = @begin=$$(date +%s); $(2); status=$$?; echo "== stage $(1): $$(( $$(date +%s) - begin )) s"; exit $$status
 
-.PHONY: all tables size netlists layout current pytest checks signoff test benchmark clean
+.PHONY: all venv tables size size-channel netlists layout current pytest checks channel-check channel-check-tt signoff test benchmark clean
 
 all: tables size netlists layout signoff
 
-tables:
+# The project's own environment is made on first use. A PYTHON given from
+# outside (CI's fresh venv) is taken as it is.
+venv:
+	@if [ "$(PYTHON)" = "$(VENV)/bin/python" ] && ! $(PYTHON) -c "import dumpling_bias, scipy, laygo2" 2>/dev/null; then \
+	    echo "== making $(VENV)"; \
+	    python3.11 -m venv $(VENV) && $(VENV)/bin/pip install -q --disable-pip-version-check -e . || exit 1; \
+	fi
+
+tables: venv
 	$(call stage,tables,$(PYTHON) -m dumpling_bias.tables)
 
-size:
-	$(call stage,size,$(PYTHON) -m dumpling_bias.bias)
+size: venv
+	$(call stage,size,$(PYTHON) -m dumpling_bias.bias && $(PYTHON) -m dumpling_bias.channel)
 
-netlists:
-	$(call stage,netlists,$(PYTHON) -m dumpling_bias.netlist design/bias_gen.toml cells/bias_gen.spice)
+# The channel alone, on the committed bias generator. The fault on the tables resizes with it.
+size-channel: venv
+	$(call stage,size_channel,$(PYTHON) -m dumpling_bias.channel)
 
-layout:
+netlists: venv
+	$(call stage,netlists,$(PYTHON) -m dumpling_bias.netlist design/bias_gen.toml cells/bias_gen.spice \
+	    && $(PYTHON) -m dumpling_bias.netlist design/pad_channel.toml cells/pad_channel.spice)
+
+layout: venv
 	$(call stage,layout,$(PYTHON) -m dumpling_bias.layout bias_gen)
 
 # The committed design files and netlists must be the ones just generated.
@@ -28,18 +42,26 @@ current:
 	    git diff --exit-code --stat -- design cells || { echo "design/ or cells/ differ from what the tool generates"; exit 1; }; \
 	fi
 
-pytest:
+pytest: venv
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 
-checks:
+checks: venv
 	$(call stage,bias_check,$(PYTHON) -m dumpling_bias.bias_check)
+	$(call stage,channel_check,$(PYTHON) -m dumpling_bias.channel_check)
+
+# The channel prediction check alone, on what is built, and at tt only for the faults that it must catch.
+channel-check: venv
+	$(call stage,channel_check,$(PYTHON) -m dumpling_bias.channel_check)
+
+channel-check-tt: venv
+	$(call stage,channel_check_tt,$(PYTHON) -m dumpling_bias.channel_check --corner tt)
 
 signoff:
 	$(call stage,signoff,$(SIGNOFF) run $(CONFIG))
 
 test: tables size netlists current layout pytest checks signoff
 
-benchmark:
+benchmark: venv
 	$(PYTHON) -m dumpling_bias.table_benchmark
 
 clean:

@@ -2,24 +2,20 @@
 
 dumpling-bias is a gm/ID sizing tool for a TPC pad channel on the SKY130 1.8 V devices (nfet_01v8, pfet_01v8), and the channel that it sizes. The channel is a charge-sensitive amplifier with a PMOS-input folded cascode, a feedback capacitor discharged by a subthreshold MOS, a self-adaptive pole-zero network, a CR-RC^2 shaper and its own bias generator. The tool builds gm/ID tables from ngspice at every corner of the specification, sizes each device from the tables, types out the SPICE netlists, draws the layouts with laygo2 on our own SKY130 templates and grids, and hands the result to `signoff`. The specification is signoff/pad_channel.limits.toml, a copy of the locked file.
 
-The bias generator is the first block through the whole flow. The channel itself (CSA, pole-zero network and shaper) is not sized yet, and every item that is still open stands in signoff/pending.
+The channel and its bias generator are sized, typed out and simulated on the schematic at every corner. The bias generator is also laid out and signed off after extraction. The channel's layout comes later, and every item that is still open stands in signoff/pending.
 
 ## Use
 
 On a new machine, from the top of the clone:
 
 ```
-make          # tables, sizing, netlists, layouts and sign-off
-make test     # the same build, then the unit tests, the bias prediction check and the sign-off
+make          # Python environment, tables, sizing, netlists, layouts and sign-off
+make test     # the same build, then the unit tests, the prediction checks and the sign-off
 ```
 
-`make tables`, `make size`, `make netlists`, `make layout`, `make checks` and `make signoff` run one step each. `make benchmark` times the table build against one ngspice start per bias point. The Python environment is taken from `PYTHON` (default `.venv/bin/python`), and `JOBS` sets how many ngspice runs go side by side (default: every core).
+Both make the Python environment in .venv when it is missing or incomplete (python3.11 -m venv and pip install -e .). `make tables`, `make size`, `make netlists`, `make layout`, `make checks` and `make signoff` run one step each, and `make size-channel` and `make channel-check` the channel's part of a step. `make benchmark` times the table build against one ngspice start per bias point. `PYTHON` names another environment (CI gives its own), and `JOBS` sets how many ngspice runs go side by side (default: every core).
 
-A new environment is made with
-
-```
-python3.11 -m venv .venv && .venv/bin/pip install -e .
-```
+To size the channel for another detector capacitance, run `.venv/bin/python -m dumpling_bias.channel --c-det 6 --out design/other.toml`. Without `--c-det` the tool takes C_det from the enc row of the specification (12 pF), and it stops with a message and leaves the design file as it was when the specification, the tables or the levels do not allow a channel.
 
 ## Tools
 
@@ -37,35 +33,49 @@ Every package named in the requirements is served by the package index, so none 
 
 | Step | Command | Output |
 |---|---|---|
-| tables | `python -m dumpling_bias.tables` | build/tables/CORNER/, one ngspice process per corner |
-| sizing | `python -m dumpling_bias.bias` | design/bias_gen.toml (generated, committed) |
-| netlists | `python -m dumpling_bias.netlist design/bias_gen.toml cells/bias_gen.spice` | cells/bias_gen.spice (generated, committed) |
+| tables | `python -m dumpling_bias.tables` | build/tables/CORNER/: I_D, gm, g_ds, C_gg and the white and flicker drain noise, per um, one ngspice process per corner |
+| sizing | `python -m dumpling_bias.bias`, then `python -m dumpling_bias.channel` | design/bias_gen.toml and design/pad_channel.toml (generated, committed) |
+| netlists | `python -m dumpling_bias.netlist design/NAME.toml cells/NAME.spice` | cells/bias_gen.spice and cells/pad_channel.spice (generated, committed) |
 | layout | `python -m dumpling_bias.layout bias_gen` | build/gds/bias_gen.gds (never committed) |
-| prediction check | `python -m dumpling_bias.bias_check` | build/checks/bias/report.txt |
+| prediction checks | `python -m dumpling_bias.bias_check`, `python -m dumpling_bias.channel_check` | build/checks/bias/report.txt, build/checks/channel/report.txt |
 | sign-off | `signoff run signoff/pad_channel.toml` | build/signoff/pad_channel/report.json |
 
-Two studies run outside CI: `python -m dumpling_bias.crossings` runs the start-up bench at the crossings that the corner list leaves out, and `python -m dumpling_bias.review` prints the level estimates behind the second plan review (doc/design_review.rst).
+Studies that run outside CI: `python -m dumpling_bias.crossings` runs the start-up bench at the crossings that the corner list leaves out, `python -m dumpling_bias.review` prints the level estimates behind the second plan review (doc/design_review.rst), `python -m dumpling_bias.mismatch` extracts the Pelgrom coefficients and runs a Monte Carlo of the bias generator, and `python -m dumpling_bias.baseline_study` runs the channel's output baseline over mismatch samples.
 
 The committed design files and netlists must equal what the tool generates from the specification, and `make test` fails when they differ.
 
+## Pad channel
+
+The CSA has a pfet input M1, a fold sink M2 with a source resistor, filtered gate lines and cascode gates, and an nfet MF whose gate comes from the replica MR on a copy of the CSA input level. Mzero (three times MF) and C1 (three times C_F) cancel the MF pole. Three inverting two-stage amplifiers, each a tail-less pfet pair against a filtered replica level, form the CR-RC^2 shaper. doc/pad_channel.rst gives the design, the model behind the predictions and the figures.
+
+| Port | Direction | Description |
+|---|---|---|
+| in | input | pad input, positive charge into the node |
+| out | output | shaper output, rises from its baseline |
+| trim2, trim1, trim0 | input | peaking-time code trim[2:0], a higher code gives a longer peaking time |
+| gtrim1, gtrim0 | input | gain code gtrim[1:0], a higher code gives a lower gain |
+| vdd, vss | supply | 1.8 V and ground |
+
+The benches benches/pulse.sp (peaking_ns, gain_mv_fc, trim, gtrim) and benches/noise.sp (enc_e) find the peaking code by a binary search at 27 C and then the gain code at the corner's temperature, in one ngspice run.
+
 ## Bias generator
 
-A PMOS beta multiplier (K = 4, moderate inversion) sets the reference current through a res_high_po source resistor. The wide pfet of the pair sits in its own n-well with its bulk on its source, so that its threshold carries no body effect and the tables predict it. Both halves of the loop are cascoded, and a start-up branch pulls the PMOS gate and the PMOS cascode gate down until the NMOS diode conducts. The master NMOS diode and the PMOS diode feed cascoded branches for the channel. The MF/Mzero replica current comes from two ratioed subthreshold stages. The notes in doc/bias_gen.rst give the design and its figures.
+A PMOS beta multiplier (K = 4, moderate inversion) sets the reference current through a res_high_po source resistor. The wide pfet of the pair sits in its own n-well with its bulk on its source, so that its threshold carries no body effect and the tables predict it. Both halves of the loop are cascoded, and a start-up branch pulls the PMOS gate and the PMOS cascode gate down until the NMOS diode conducts. The master NMOS diode and the PMOS diode feed cascoded branches for the channel. The MF/Mzero replica current comes from two ratioed subthreshold stages, and its cascode has its own gate, so that it works with the 0.34 V that the MR diode leaves under vdd. The mirrors of isnk_a1 to isnk_a3 are 8 um long, for 0.3 % sigma of their own current. `python -m dumpling_bias.mismatch` holds the Pelgrom coefficients of the kit and the two mismatch studies (extraction from single devices, Monte Carlo of the sized generator). The notes in doc/bias_gen.rst give the design and its figures.
 
 | Port | Direction | Current at tt (predicted) | Use in the channel |
 |---|---|---|---|
 | vdd, vss | supply | | 1.8 V and ground |
 | isrc_fold | sources | 9.3 uA | diode of the CSA fold sink M2 |
-| isrc_vbl | sources | 9.3 uA | baseline reference V_BL |
-| isrc_rep | sources | 6.5 nA | MF/Mzero replica diode |
-| isnk_load | sinks | 9.7 uA | diode of the CSA load M5 and its cascode branch |
-| isnk_a1 | sinks | 9.7 uA | A1 bias |
-| isnk_ota2 | sinks | 9.7 uA | OTA2 bias |
+| isrc_rep | sources | 6.4 nA | MR, the MF replica diode, on the V0 copy node |
+| isnk_load | sinks | 9.7 uA | diode of the CSA load M5 |
+| isnk_v0 | sinks | 9.7 uA | pfet diode at the CSA input level V0 |
+| isnk_a1, isnk_a2, isnk_a3 | sinks | 9.2 uA | pfet diode that sets the replica level of A1, A2 or A3 |
 
 ## Checks of our own
 
-- `dumpling_bias.bias_check` simulates the sized netlist at every corner with the loads of benches/bias_supply.sp and holds the reference and every branch current within 10 % of the sizing's prediction.
-- tests/ holds the unit tests, the committed table slice (tests/cases/tables) and the planted fault (tests/faults).
+- `dumpling_bias.bias_check` simulates the sized bias generator at every corner with the loads of benches/bias_supply.sp and holds the reference and every branch current within 10 % of the sizing's prediction.
+- `dumpling_bias.channel_check` simulates the sized channel at every corner and holds the gm and I_D of M1, M2 and the three amplifier inputs, the peaking time and the ENC within 15 % of the prediction, and the A1 virtual ground within 20 mV of the CSA input.
+- tests/ holds the unit tests, the committed table slice and the ideal netlists of the hand checks (tests/cases), and the planted faults (tests/faults).
 
 ## Open items
 
