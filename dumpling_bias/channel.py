@@ -31,6 +31,7 @@ M2_DROP = 0.2  # V across the M2 source resistor, which divides M2's noise curre
 M2_PARALLEL = 8  # pieces of the M2 source resistor
 V_FOLD = 0.4  # fold node, M2 and its source resistor
 V_LOAD = 0.35  # V_SD of M5
+CASCODE_L, CASCODE_UNITS = 2.0, 4  # M3 and M4, fingers of their diodes; long for the CSA gain, wide for room
 TAU_F_US = 3.0
 MF_W, MF_L, MF_NF = 5.0, 2.0, 2  # W/L = 5
 N_ZERO = 3
@@ -330,13 +331,13 @@ def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, 
     size = {
         "csa": {"l1": l1, "m1_nf": m1_nf,
                 "m2": {"w": m2_w, "l": m2_l, "nf": 2 * k2, "diode_nf": 2},
-                "m3": {"w": FINGER_W, "l": 0.5, "nf": 2 * k5},
-                "m4": {"w": FINGER_W, "l": 0.5, "nf": 2 * k5},
+                "m3": {"w": FINGER_W, "l": CASCODE_L, "nf": CASCODE_UNITS * k5},
+                "m4": {"w": FINGER_W, "l": CASCODE_L, "nf": CASCODE_UNITS * k5},
                 "m5": {"w": FINGER_W, "l": 2.0, "nf": 2 * k5, "diode_nf": 2},
                 "gate_line": {"r": line_r, "c_n": {"w": 5.0, "l": 5.0, "nf": line_nf},
                               "c_p": {"w": 5.0, "l": 5.0, "nf": line_nf}},
                 "degeneration": degeneration,
-                "cascode_bias": {"m3d_nf": 2, "m4d_nf": 2, "rn": rn, "rp": rp,
+                "cascode_bias": {"m3d_nf": CASCODE_UNITS, "m4d_nf": CASCODE_UNITS, "rn": rn, "rp": rp,
                                  "c_nf": even(CASCODE_GATE_PF / CAP_PER_FINGER),
                                  "filter": resistor_for(table, CASCODE_FILTER_R / 1e3)}},
         "pole_zero": {"w": MF_W, "l": MF_L, "mf_nf": MF_NF, "n": N_ZERO, "v0_nf": v0_nf, "cgf_nf": 4,
