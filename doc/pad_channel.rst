@@ -104,3 +104,66 @@ the charge gain, and the output noise of every source, integrated from 100 Hz to
 The operating points, the noise densities and the resistor values come from the
 tables at the corner. The MIM capacitance, the MF gate and the switch resistance
 come from one short ngspice run at each corner.
+
+Figures
+-------
+
+The figures below come from ``signoff run signoff/pad_channel.toml`` at commit
+361efd3, on the schematic of pad_channel, which has no layout yet, from
+``python -m dumpling_bias.channel_check`` and from
+``python -m dumpling_bias.baseline_study --corner tt --corner ss_hot --corner ff_cold --samples 40``
+at the same commit. The predictions are those of design/pad_channel.toml.
+
+.. list-table:: Rows on the schematic, worst corner
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - peaking_time
+     - 110.1 to 120.1 ns over 9 corners
+     - 102 to 138 ns
+   * - enc
+     - 637 to 967 e, worst ss_hot
+     - 1000 e
+   * - enc_low_noise (stretch)
+     - 472 to 967 e over 27 runs, one met
+     - 500 e
+   * - gain (stretch)
+     - 7.80 to 8.27 mV/fC
+     - 7.02 to 8.58 mV/fC
+
+.. list-table:: Prediction against ngspice at the code that the noise bench chose
+   :header-rows: 1
+
+   * - Corner
+     - Peaking (predicted / ngspice)
+     - ENC (predicted / ngspice)
+     - Baseline sigma (predicted / 40 samples)
+   * - tt
+     - 103.4 / 111.1 ns (code 2)
+     - 761 / 815 e
+     - 9.6 / 9.8 mV
+   * - ss_hot
+     - 105.1 / 115.1 ns (code 0)
+     - 936 / 967 e
+     - 10.3 / 10.6 mV
+   * - ff_cold
+     - 110.2 / 116.1 ns (code 6)
+     - 587 / 637 e
+     - 8.4 / 8.8 mV
+
+- The channel prediction check passes at 9 corners. The gm and I_D of M1, M2
+  and the amplifier inputs lie within 6 %, the peaking time 4 to 10 % under
+  ngspice, the ENC 3 to 8 % under, and the A1 level within 16.9 mV of V0
+  (ff_cold).
+- The model misses part of the amplifier delay, so ngspice peaks later and the
+  bench chooses a lower code than the sizing predicts at most corners. At ss the
+  bench takes code 0, the end of the range.
+- The predicted power is 1.88 mW at ff_hot. There is no power bench yet.
+- The baseline sigma is about twice the 5 mV of the baseline_spread row. A2
+  carries the largest share, because its offset reaches the output with
+  (1 + K2) K3.
+- The open-loop gain is 77 to 79 dB for the CSA, under the 80 dB of the plan,
+  and 55 to 59 dB for A2 and A3, under 60 dB (design/pad_channel.toml). Both
+  bear on the INL, which the inl bench will measure.
