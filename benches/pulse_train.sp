@@ -1,0 +1,174 @@
+* pad_channel pile-up over ten full-scale pulses 5 us apart
+
+.include "cells/bias_gen.spice"
+.include "cells/pad_channel.spice"
+
+* Sign-off writes the c_det of a row again after the deck, and ngspice keeps
+* the last value, so this default holds only where no row sets c_det.
+.param c_det = 12p
+.param charge = 10f
+.param t_inject = 50n
+.csparam vdd_s = {vdd}
+.csparam charge_s = {charge}
+.csparam inject_s = {t_inject}
+
+* SUPPLY AND TRIM PINS
+Vdd vdd 0 dc {vdd}
+Vss vss 0 0
+Vtrim2 trim2 0 dc 0
+Vtrim1 trim1 0 dc 0
+Vtrim0 trim0 0 dc 0
+Vgtrim1 gtrim1 0 dc 0
+Vgtrim0 gtrim0 0 dc 0
+
+* DUT AND LOADS
+Xdut in out trim2 trim1 trim0 gtrim1 gtrim0 vdd vss pad_channel
+Cdet in 0 {c_det}
+Cout out 0 1p
+Iin 0 in dc 0 pulse(0 {charge / 1n} {t_inject} 0.1n 0.1n 0.9n 1) ; 1 ns with 0.1 ns edges
+Btemper temp_probe 0 v=temper
+
+.control
+set num_threads=1
+
+* CORNER TEMPERATURE
+op
+let corner_temp = v(temp_probe)
+set corner_temp = "$&corner_temp"
+echo "corner temperature $corner_temp C"
+
+* TRIM SEARCH
+* Runs 1 to 3 try the peaking bits at 27 C, MSB first, and keep a bit while the
+* peak comes no later than 120 ns. Runs 4 and 5 try the gain bits at the corner
+* temperature and keep a bit while the gain stays at 7.8 mV/fC or above. Run 6
+* repeats the codes found, at the corner temperature.
+set trim_bits = ( 4 2 1 0 0 0 )
+set gtrim_bits = ( 0 0 0 2 1 0 )
+set trim_code = 0
+set gtrim_code = 0
+option temp=27
+foreach run 1 2 3 4 5 6
+  if $run eq 4
+    option temp=$corner_temp
+  end
+  let trim = $trim_code + $trim_bits[$run]
+  let gtrim = $gtrim_code + $gtrim_bits[$run]
+  alter vtrim2 dc = vdd_s * floor(trim / 4)
+  alter vtrim1 dc = vdd_s * (floor(trim / 2) - 2 * floor(trim / 4))
+  alter vtrim0 dc = vdd_s * (trim - 2 * floor(trim / 2))
+  alter vgtrim1 dc = vdd_s * floor(gtrim / 2)
+  alter vgtrim0 dc = vdd_s * (gtrim - 2 * floor(gtrim / 2))
+  set trial_trim = "$&trim"
+  set trial_gtrim = "$&gtrim"
+
+  tran 0.2n 300n 0 1n
+
+  * Vector arithmetic rather than meas, so that a vanishing pulse still gives numbers.
+  let out_v = v(out)
+  let settled = (time ge (inject_s - 10n)) * (time lt inject_s)
+  let baseline = mean(out_v * settled) / mean(settled)
+  let rise = (out_v - baseline) * (time ge inject_s)
+  let peak = vecmax(rise)
+  let peaking_ns = 1e9 * (vecmax(time * (rise ge peak)) - inject_s)
+  let gain_mv_fc = 1e-12 * peak / charge_s
+  let trim = $trial_trim
+  let gtrim = $trial_gtrim
+  echo "run $run at trim $trial_trim gtrim $trial_gtrim: $&peaking_ns ns, $&gain_mv_fc mV/fC"
+
+  if $trim_bits[$run] gt 0
+    if peaking_ns le 120
+      set trim_code = $trial_trim
+    end
+  end
+  if $gtrim_bits[$run] gt 0
+    if gain_mv_fc ge 7.8
+      set gtrim_code = $trial_gtrim
+    end
+  end
+end
+
+* FULL SCALE
+* A gain under 0.1 mV/fC, a full scale above 8 pC, counts as no gain at all,
+* because the output of a dead channel still moves by rounding.
+set trim_found = "$&trim"
+set gtrim_found = "$&gtrim"
+if gain_mv_fc lt 0.1
+  echo "no gain at trim $trim_found gtrim $gtrim_found, so no full scale"
+  print trim gtrim
+  quit
+end
+let amplitude = 0.8 / (1e12 * gain_mv_fc) / 1n
+let stop = inject_s + 10 * 5u
+set amplitude = "$&amplitude"
+set inject = "$&inject_s"
+set stop = "$&stop"
+
+* TRAIN
+* At the default reltol the figure moves by 0.2 % with the maximum step, so the
+* train runs at reltol 1e-5. The step control then resolves every peak on its
+* own, and a maximum step of 50 ns gives the figure of a 1 ns step within
+* 0.004 % at tt, tt_hot and ff.
+alter @iin[pulse] = [ 0 $amplitude $inject 0.1n 0.1n 0.9n 5u 10 ]
+option reltol=1e-5
+tran 1n $stop 0 50n
+
+let trim = $trim_found
+let gtrim = $gtrim_found
+let out_v = v(out)
+let before = time lt inject_s
+let baseline = mean(out_v * before) / mean(before)
+let rise = out_v - baseline
+let sample = vector(length(time))
+
+* PEAK OF EACH SLOT
+* A peak must stand above both ends of its slot. It is taken at the vertex of
+* the parabola through the highest sample and its neighbours, because the
+* samples fall at a different place on each pulse.
+let peaks = vector(10)
+let found = vector(10) * 0
+let slot = 0
+repeat 10
+  let start = inject_s + slot * 5u
+  let inside = (time ge start) * (time lt (start + 5u))
+  let first = vecmin(sample + length(time) * (1 - inside))
+  let last = vecmax(sample * inside)
+  let top = vecmax(rise * inside - 1e3 * (1 - inside))
+  let at = vecmax(sample * inside * (rise ge top))
+  if (at gt first) and (at lt last) and (top gt rise[first]) and (top gt rise[last])
+    let before_step = time[at - 1] - time[at]
+    let after_step = time[at + 1] - time[at]
+    let before_slope = (rise[at - 1] - top) / before_step
+    let after_slope = (rise[at + 1] - top) / after_step
+    let curve = (after_slope - before_slope) / (after_step - before_step)
+    let peaks[slot] = top
+    if curve lt 0
+      let slope = before_slope - curve * before_step
+      let peaks[slot] = top - slope ^ 2 / (4 * curve)
+    end
+    let found[slot] = 1
+  end
+  let slot = slot + 1
+end
+
+* FIGURES
+let first_peak_v = peaks[0]
+let last_peak_v = peaks[9]
+if (found[0] eq 0) or (first_peak_v le 0)
+  echo "no first peak at trim $trim_found gtrim $gtrim_found"
+  print trim gtrim
+  quit
+end
+if found[9] eq 0
+  print first_peak_v trim gtrim
+else
+  print first_peak_v last_peak_v trim gtrim
+end
+if vecmin(found) eq 0
+  let missing = 10 - 10 * mean(found)
+  echo "$&missing of the ten slots have no peak"
+else
+  let train_pct = 100 * vecmax(abs(peaks - first_peak_v)) / first_peak_v
+  print train_pct
+end
+.endc
+.end
