@@ -786,6 +786,7 @@ def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
     total, lines = enc(op, size, trim, gain_code, c_det)
     op = dict(op, code=trim, gain_code=gain_code)
     sigma, sigma_lines = baseline_sigma(op, size, branch_sigma)
+    sigma_gain0, _ = baseline_sigma(dict(op, gain_code=0), size, branch_sigma)
     amps = op["amplifiers"]
     devices = {"M1": {"gm_s": op["gm_m1"], "id_a": op["i_m1"]}, "M2": {"gm_s": op["gm_m2"], "id_a": op["i_m2"]}}
     for stage in (1, 2, 3):
@@ -797,7 +798,8 @@ def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
     return {
         "trim": trim, "gtrim": gain_code,
         "peaking_ns": peaking[trim], "gain_mv_fc": gains[gain_code], "enc_e": total,
-        "power_mw": op["power_mw"], "baseline_sigma_mv": sigma, "v0": op["v0"], "v_a1": amps[1]["v_in"],
+        "power_mw": op["power_mw"], "baseline_sigma_mv": sigma,
+        "baseline_sigma_gain0_mv": sigma_gain0, "v0": op["v0"], "v_a1": amps[1]["v_in"],
         "tau_f_us": op["tau_f_us"], "mf_gate_margin_v": op["vdd"] - op["v_mf_gate"],
         "csa_gain_db": 20 * math.log10(op["gm_m1"] * 1e3 * op["r_out_kohm"]),
         "peaking_ns_by_code": peaking, "enc_e_by_code": encs, "gain_mv_fc_by_code": gains,

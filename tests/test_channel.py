@@ -159,6 +159,16 @@ def test_committed_design_predicts_every_corner():
             assert prediction["device"][device]["gm_s"] > 0 and prediction["device"][device]["id_a"] > 0
 
 
+def test_baseline_sigma_is_largest_at_gain_code_zero():
+    # Code 0 has the smallest R_in3, so the offsets of the stages reach the output with the most gain.
+    design = tomllib.loads(DESIGN.read_text())
+    for name, prediction in design["prediction"].items():
+        if prediction["gtrim"] == 0:
+            assert prediction["baseline_sigma_gain0_mv"] == pytest.approx(prediction["baseline_sigma_mv"]), name
+        else:
+            assert prediction["baseline_sigma_gain0_mv"] > 1.02 * prediction["baseline_sigma_mv"], name
+
+
 def test_committed_design_has_no_odd_fingers_and_no_multiplier():
     design = tomllib.loads(DESIGN.read_text())
     for device in design["device"]:
