@@ -56,7 +56,18 @@ The CSA has a pfet input M1, a fold sink M2 with a source resistor, filtered gat
 | gtrim1, gtrim0 | input | gain code gtrim[1:0], a higher code gives a lower gain |
 | vdd, vss | supply | 1.8 V and ground |
 
-The benches benches/pulse.sp (peaking_ns, gain_mv_fc, trim, gtrim) and benches/noise.sp (enc_e) find the peaking code by a binary search at 27 C and then the gain code at the corner's temperature, in one ngspice run.
+Every bench is a plain ngspice deck under benches/ that `signoff` runs at each corner, with C_det of 12 pF and 1 pF on the output. The transient benches first find the peaking code by a binary search at 27 C and then the gain code at the corner's temperature, in the same ngspice run, and print both codes with their figures. Full scale is the charge that gives 0.8 V at the peak, taken from the small-signal gain at those codes.
+
+| Bench | Prints | What it runs |
+|---|---|---|
+| pulse | peaking_ns, gain_mv_fc | 10 fC in 1 ns |
+| noise | enc_e | .noise from 100 Hz to 1 GHz, divided by the charge gain |
+| inl | inl_pct, inl_1v_pct | 8 charges from 5 to 100 % of full scale and 3 more up to 1.25 times it, least-squares line through the peaks |
+| undershoot | undershoot_pct | one pulse at charge_fraction of full scale, 20 us, the deeper of the dip after the peak and the rise after 8 peaking times |
+| pulse_train | train_pct | ten full-scale pulses 5 us apart, the largest change of a later peak against the first |
+| csa_decay | tau_f_us | the CSA output after 10 % of full scale, time to 1/e |
+| power | power_mw, mf_gate_margin_v | operating point, supply current of the channel with its bias generator |
+| baseline | baseline_mv | operating point at gain code 0, one mismatch sample a run |
 
 ## Bias generator
 
