@@ -33,13 +33,13 @@ First review
      - tt, full scale: the output would have to reach -0.45 V.
      - serious
      - Stage 2 is non-inverting, with its reference derived from a replica of the CSA level and V_BL.
-     - pulse bench (rising output above the baseline at all 9 corners). spec:inl comes with the channel benches. The second revision made all four stages inverting instead.
+     - pulse bench (rising output above the baseline at all 9 corners) and the inl bench at 9 corners (spec:inl, missed, listed in signoff/pending). The second revision made all four stages inverting instead.
    * - 3
      - The CSA output ran out of room at full scale.
      - ss_cold, 103 fC on 0.3 pF: a 0.34 V step from 0.65 V takes the NMOS side out of saturation near 0.4 V, INL about 0.63 %.
      - serious
      - C_F is about 0.6 pF, so the full-scale step stays under 0.2 V at the worst corner, and M2 runs near gm/ID = 10.
-     - C_F from the full-scale step at ss_cold in the sizing (design/pad_channel.toml) and its level check at 9 corners. The inl bench and the crossings study come with the channel benches.
+     - C_F from the full-scale step at ss_cold in the sizing (design/pad_channel.toml) and its level check at 9 corners, and the inl bench at ss_cold (spec:inl, missed at 30.7 %, where A1 and A3 slew rather than the CSA running out of room). The crossings study comes later.
    * - 4
      - An nfet input pair of the first shaper amplifier could not bias at the CSA level.
      - ss_cold: 0.72 V needed against 0.65 V.
@@ -57,19 +57,19 @@ First review
      - 10 % of full scale: +3.7 to +7 % of the peak.
      - serious
      - undershoot_pct is the largest deviation of either sign from 5 peaking times to 20 us. A second fault mzero_half_wl gives a true undershoot.
-     - undershoot bench, [[fault]] mzero_double_wl and mzero_half_wl (open: come with the channel benches)
+     - undershoot bench with its hand checks on tails of either sign, and [[fault]] mzero_double_wl and mzero_half_wl. The second review moved the rise window to 8 peaking times. Both faults stand in signoff/pending with their figures, because spec:undershoot misses at full scale at ss and ss_cold without them.
    * - 7
      - The fault mirror_ratio_double on the M2 mirror lands at 1.96 mW, under the power limit.
      - tt, spec:power.
      - serious
      - The fault doubles the master mirror that feeds every branch, about 2.3 mW at tt.
-     - [[fault]] mirror_ratio_double (open: comes with the power bench; the master mirror is the MNB diode of bias_gen)
+     - [[fault]] mirror_ratio_double, caught by spec:power (2.6 mW at tt, 3.56 mW at ff_hot). The patch doubles every output of the pg and ng mirrors of bias_gen, which copy I_ref into the branches.
    * - 8
      - The capacitor trim moved the charge gain by +14 and -15 % and raised the CSA step at ff.
      - ss and ff, the gain stretch row and the CSA swing.
      - moderate
      - The trim sets R1 in stage 1 and the capacitors of stage 2, so the stage gains do not move.
-     - pulse bench gain and gain code at all 9 corners (stretch row gain). The inl bench at ff comes with the channel benches.
+     - pulse bench gain and gain code at all 9 corners (stretch row gain), and the inl bench at ff (spec:inl, missed at 1.3 %).
    * - 9
      - The noise budget left out the M2 bias line (a mirror of ratio k multiplies its noise by 1 + k) and underrated R1.
      - hot corners: 945 to 1257 e.
@@ -113,13 +113,13 @@ now sized and simulated on its schematic with them.
      - ss_cold: the CSA rests at 0.705 V, and a pfet MF at 5 nA (W/L = 1) needs its gate at -0.23 V, or -0.09 V at W/L = 100.
      - serious
      - MF, Mzero and their replica MR are nfet_01v8 with the gate above the CSA level.
-     - built. The sizing stops unless the MF gate sits at least 0.25 V under VDD at all 9 corners (its level check, tests/test_channel.py). The rows csa_decay and mf_headroom come with the channel benches.
+     - built. The sizing stops unless the MF gate sits at least 0.25 V under VDD at all 9 corners (its level check, tests/test_channel.py). The project rows csa_decay (2.65 to 5.78 us) and mf_headroom (0.345 V worst) are met on the schematic at 9 corners.
    * - 2
      - With positive charge a pfet MF saturates, so full-scale pulses pile up in the CSA.
      - tt: after a 0.17 V fall of the CSA output a pfet MF carries 4.9 nA and recovers at 8.2 mV/us. An nfet MF carries 250 nA (417 mV/us).
      - serious
      - nfet MF and Mzero, and a full-scale pulse-train bench.
-     - built (nfet MF). The pulse_train row comes with the channel benches.
+     - built (nfet MF). The project row pulse_train is met on the schematic at 9 corners (0.31 % worst).
    * - 3
      - OTA2 has no workable input pair at the level where stage 1 rests.
      - ss_cold: an nfet pair at gm/ID = 15 leaves its tail -90 mV, a pfet pair at M1's density leaves 0 V.
@@ -131,13 +131,13 @@ now sized and simulated on its schematic with them.
      - Not checked: it needs the undershoot bench. A 5 mV threshold difference between MF and Mzero moves their conductance ratio by about 15 %.
      - serious
      - The locked row undershoot_mismatch: 40 samples at 10 % of full scale at tt, ss_cold and ff_hot.
-     - not built yet (listed under pad_channel:spec:undershoot_mismatch)
+     - spec:undershoot_mismatch, met on the schematic, worst 0.30 % of 120 samples (ss_cold)
    * - 5
      - The undershoot window opened after a fast dip had ended.
      - Q = 0.8 poles: -4.6 % near 380 ns, back to +0.4 % at 600 ns.
      - serious
      - undershoot_pct takes the deepest dip below the baseline from the peak and the highest rise above it from 8 peaking times.
-     - not built yet (the undershoot bench and its hand check come with the channel benches)
+     - undershoot bench. Its hand check on complex poles with Q = 0.8 reads a dip of 4.67 % before 4 peaking times, and on an ideal CR-RC^2 0.005 % from 8 peaking times.
 
 Review of the second revision
 -----------------------------
@@ -161,7 +161,7 @@ devices.
      - 200 um^2 inputs draw 1.65 mA. Inside the budget the baseline sigma is at least 10.8 mV.
      - serious
      - Long inputs of about 200 um^2 at the budgeted currents, and a 20 mV window for the A1 level.
-     - The baseline sigma is predicted per stage at every corner (design/pad_channel.toml, baseline_sigma_mv). The A1 level is simulated at 9 corners by the channel prediction check. spec:baseline_spread comes with the channel benches.
+     - The baseline sigma is predicted per stage at every corner (design/pad_channel.toml, baseline_sigma_mv). The A1 level is simulated at 9 corners by the channel prediction check. spec:baseline_spread, 40 samples at 9 corners, misses at 10.2 to 10.6 mV (listed).
    * - 2
      - The noise budget left out the stage-2 and stage-3 resistors and Mzero, and underrated R1.
      - tt, 12 pF: about 600 e in total, 720 e hot.
@@ -173,7 +173,7 @@ devices.
      - 2 cores: 717 starts at 5 s would fill 57 minutes.
      - serious as stated
      - The budget names the measured start-up times of the signoff decks and of our own runs.
-     - .ci/run stage times. A 2-core run of the clean clone comes with the channel benches.
+     - .ci/run stage times, and a run of a clean clone restricted to 2 cores (taskset) with the channel benches, which stays within 60 minutes.
    * - 4
      - Every level follows VDD down, so the chain clips at low supply.
      - ss, -40 C, 1.62 V, full scale: stage-2 output at 0.145 V.

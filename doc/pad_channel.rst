@@ -105,65 +105,228 @@ The operating points, the noise densities and the resistor values come from the
 tables at the corner. The MIM capacitance, the MF gate and the switch resistance
 come from one short ngspice run at each corner.
 
+Benches
+-------
+
+Every bench is a plain ngspice deck under benches/ that ``signoff`` runs at the
+9 corners, with C_det = 12 pF and 1 pF on the output. The transient benches copy
+the trim search of the pulse bench (three peaking bits at 27 C, two gain bits at
+the corner's temperature, a last run at the codes found) and take full scale as
+the charge that gives 0.8 V at the peak at those codes.
+
+- inl: 8 charges from 5 to 100 % of full scale, closer together near the top,
+  and 3 more up to 1.25 times it. A least-squares line through the peaks gives
+  the largest deviation in percent of 0.8 V, and over all 11 points of 1.0 V.
+  Fewer than five points print nothing.
+- undershoot: one pulse at charge_fraction of full scale. The dip is taken from
+  the peak to 20 us after the injection, the rise from 8 peaking times on, each
+  in percent of the peak. A 1 ns step covers the first microsecond and a 10 ns
+  step the rest, because a 10 ns step alone reads the early dip up to 0.6 points
+  too deep at ss_cold.
+- pulse_train: ten full-scale pulses 5 us apart. Each peak is the highest output
+  in its slot above the rest level before the first pulse.
+- csa_decay: the CSA output after 10 % of full scale, time from the injection to
+  1/e of its deepest point. A step that has not decayed by 40 us prints 40.
+- power, baseline: operating points. The baseline is taken at gain code 0,
+  whose R_f3 / R_in3 multiplies the stage offsets most.
+
+The hand checks in tests/ run the same decks on ideal stand-ins of the channel
+(tests/cases) and hold each figure to a value computed in the test: the
+undershoot of an ideal CR-RC^2 (0.005 % from 8 peaking times, against 0.84 %
+from 5), tails of either sign, complex poles with Q = 0.8 (a dip of 4.67 % before
+4 peaking times), the INL of quadratic and clipped transfers, and the train
+figure of known pile-ups by superposition.
+
 Figures
 -------
 
 The figures below come from ``signoff run signoff/pad_channel.toml`` at commit
-361efd3, on the schematic of pad_channel, which has no layout yet, from
-``python -m dumpling_bias.channel_check`` and from
-``python -m dumpling_bias.baseline_study --corner tt --corner ss_hot --corner ff_cold --samples 40``
-at the same commit. The predictions are those of design/pad_channel.toml.
+a6977db, on the schematic of pad_channel, which has no layout yet. The
+predictions are those of design/pad_channel.toml at the same commit.
 
-.. list-table:: Rows on the schematic, worst corner
+.. list-table:: Rows on the schematic over the 9 corners
    :header-rows: 1
 
    * - Row
      - Figure
      - Limit
+     - Status
    * - peaking_time
-     - 110.1 to 120.1 ns over 9 corners
+     - 110.1 to 120.1 ns
      - 102 to 138 ns
+     - met
    * - enc
      - 637 to 967 e, worst ss_hot
      - 1000 e
-   * - enc_low_noise (stretch)
-     - 472 to 967 e over 27 runs, one met
-     - 500 e
+     - met
+   * - inl
+     - 0.62 % (ff_hot) to 30.7 % (ss_cold), 6.96 % at tt
+     - 0.5 %
+     - missed at 9 corners
+   * - undershoot
+     - 0.023 to 0.50 % in 16 runs, 1.42 % at ss and 5.64 % at ss_cold at full scale
+     - 1 %
+     - missed at 2 runs
+   * - undershoot_mismatch
+     - 120 samples, worst 0.30 % (ss_cold), 0.20 % at tt, 0.23 % at ff_hot
+     - 1 %
+     - met
+   * - power
+     - 0.89 to 1.84 mW, worst ff_hot
+     - 2.0 mW
+     - met
+   * - baseline_spread
+     - 10.2 to 10.6 mV sigma of 40 samples
+     - 5 mV
+     - missed at 9 corners
+   * - pulse_train (project)
+     - 0.016 to 0.31 %, worst ff
+     - 1 %
+     - met
+   * - csa_decay (project)
+     - 2.65 to 5.78 us
+     - 1 to 10 us
+     - met
+   * - mf_headroom (project)
+     - 0.345 V worst, ff_hot
+     - 0.25 V
+     - met
    * - gain (stretch)
      - 7.80 to 8.27 mV/fC
      - 7.02 to 8.58 mV/fC
+     - met
+   * - enc_low_noise (stretch)
+     - 472 to 967 e over 27 runs
+     - 500 e
+     - missed in 26 runs
+   * - inl_wide (stretch)
+     - 2.2 % (ff) to 28.5 % (ss_cold)
+     - 0.2 %
+     - missed at 9 corners
 
-.. list-table:: Prediction against ngspice at the code that the noise bench chose
+Power, baseline sigma, tau_F and the MF gate margin are predicted by the tool at
+every corner. The baseline prediction is the one at gain code 0, where the bench
+measures.
+
+.. list-table:: Prediction against the benches
    :header-rows: 1
 
    * - Corner
-     - Peaking (predicted / ngspice)
-     - ENC (predicted / ngspice)
-     - Baseline sigma (predicted / 40 samples)
+     - Power (predicted / bench)
+     - Baseline sigma (predicted / bench)
+     - tau_F (predicted / bench)
+     - VDD minus MF gate (predicted / bench)
    * - tt
-     - 103.4 / 111.1 ns (code 2)
-     - 761 / 815 e
-     - 9.6 / 9.8 mV
+     - 1.366 / 1.336 mW
+     - 10.2 / 10.3 mV
+     - 2.40 / 4.07 us
+     - 0.384 / 0.398 V
+   * - tt_cold
+     - 1.058 / 1.028 mW
+     - 10.4 / 10.4 mV
+     - 1.91 / 3.80 us
+     - 0.459 / 0.452 V
+   * - tt_hot
+     - 1.569 / 1.537 mW
+     - 10.4 / 10.6 mV
+     - 2.74 / 4.28 us
+     - 0.318 / 0.347 V
+   * - ss
+     - 1.183 / 1.161 mW
+     - 10.1 / 10.2 mV
+     - 3.23 / 5.47 us
+     - 0.400 / 0.402 V
+   * - ss_cold
+     - 0.921 / 0.893 mW
+     - 10.4 / 10.4 mV
+     - 2.56 / 5.13 us
+     - 0.471 / 0.456 V
    * - ss_hot
-     - 105.1 / 115.1 ns (code 0)
-     - 936 / 967 e
+     - 1.360 / 1.334 mW
      - 10.3 / 10.6 mV
+     - 3.70 / 5.78 us
+     - 0.336 / 0.351 V
+   * - ff
+     - 1.634 / 1.598 mW
+     - 10.3 / 10.4 mV
+     - 1.72 / 2.92 us
+     - 0.368 / 0.396 V
    * - ff_cold
-     - 110.2 / 116.1 ns (code 6)
-     - 587 / 637 e
-     - 8.4 / 8.8 mV
+     - 1.264 / 1.230 mW
+     - 10.3 / 10.4 mV
+     - 1.36 / 2.65 us
+     - 0.444 / 0.450 V
+   * - ff_hot
+     - 1.880 / 1.843 mW
+     - 10.4 / 10.6 mV
+     - 1.95 / 3.05 us
+     - 0.299 / 0.345 V
 
-- The channel prediction check passes at 9 corners. The gm and I_D of M1, M2
-  and the amplifier inputs lie within 6 %, the peaking time 4 to 10 % under
-  ngspice, the ENC 3 to 8 % under, and the A1 level within 16.9 mV of V0
-  (ff_cold).
-- The model misses part of the amplifier delay, so ngspice peaks later and the
-  bench chooses a lower code than the sizing predicts at most corners. At ss the
-  bench takes code 0, the end of the range.
-- The predicted power is 1.88 mW at ff_hot. There is no power bench yet.
-- The baseline sigma is about twice the 5 mV of the baseline_spread row. A2
-  carries the largest share, because its offset reaches the output with
-  (1 + K2) K3.
+- The power is predicted 2 to 3 % high at every corner, and the baseline sigma
+  within 3 % of 40 samples. A2 carries the largest share of the baseline, because
+  its offset reaches the output with (1 + K2) K3.
+- The tool predicts tau_F 35 to 50 % short. Its model takes R_ds(MF) as V_T / I_rep
+  at V_DS = 0, and the bench measures the decay of a 14 to 19 mV step, where MF
+  is no longer at V_DS = 0. Both lie inside the 1 to 10 us of csa_decay.
+- The netlist is the one of commit 361efd3, and the pulse and noise benches give
+  the same figures. The predictions of peaking time and ENC at the codes that
+  the noise bench chose stay as noted there: 103.4 against 111.1 ns and 761
+  against 815 e at tt, 105.1 against 115.1 ns and 936 against 967 e at ss_hot,
+  110.2 against 116.1 ns and 587 against 637 e at ff_cold. The model misses part
+  of the amplifier delay, so the bench takes a lower peaking code than the
+  sizing predicts, and code 0 at ss.
 - The open-loop gain is 77 to 79 dB for the CSA, under the 80 dB of the plan,
-  and 55 to 59 dB for A2 and A3, under 60 dB (design/pad_channel.toml). Both
-  bear on the INL, which the inl bench will measure.
+  and 55 to 59 dB for A2 and A3, under 60 dB (design/pad_channel.toml).
+
+Large signals
+-------------
+
+The charge gain grows with the charge: 7.80 mV/fC at 10 fC, 8.40 at 50 fC and
+10.4 at 100 fC at tt (peaking code 2, gain code 2). The charge that gives 0.8 V at the small-
+signal gain gives 0.81 to 1.16 V at the peak over the corners, which is where the
+inl misses, and at ss and ss_cold (peaking code 0) the full-scale pulse rings
+and leaves the undershoot misses. The pulse_train and csa_decay figures are
+taken at the same full scale.
+
+We traced it with single transients on copies of the netlist, outside the
+repository, each with one change:
+
+- The output load of A1 is a pfet current source of 19 uA at tt (14.5 uA at
+  ss_cold). At full scale s1 must rise at about 40 mV/ns, and the load must feed
+  N times the input current and the Miller capacitor as well. A1 slews, its
+  virtual ground moves by -88 and +77 mV, and it overshoots when it recovers.
+  With an ideal A1 the gain at tt is flat within 1 % from 10 to 100 fC.
+- At ss_cold the load of A3 (33 uA, 25 uA near the top of the swing) slews too,
+  and the output overshoots to 1.67 V.
+- A1 rests 4 to 13 mV below the CSA input at tt, ss_cold and ff_hot, so Mzero returns only part of N times
+  the MF charge at 10 fC. This costs 1.5 to 4 % of the small-signal gain but 0.3 %
+  of INL at most.
+- Holding the MF gate with an ideal source, making MF and Mzero linear, or
+  making the CSA ideal moves the gain at 100 fC by under 0.3 %.
+
+.. list-table:: Output-stage changes in the study, INL deck of the project
+   :header-rows: 1
+
+   * - Change
+     - INL at tt / ss_cold / ff_hot
+     - Power at tt / ff_hot
+   * - A1 load x3, A3 load x2
+     - 0.15 / 0.28 / 0.06 %
+     - 1.481 / 2.024 mW
+   * - A1 load x3, A3 load gate on its virtual ground
+     - 0.13 / 0.14 / 0.09 %
+     - 1.408 / 1.934 mW
+   * - A1 load gate on its virtual ground x2, A3 load gate on its virtual ground
+     - 0.10 / 0.06 / 0.12 %
+     - 1.375 / 1.893 mW
+   * - both load gates on the virtual grounds, no extra current
+     - 0.20 / 0.49 / 0.07 %
+     - 1.341 / 1.849 mW
+
+A load gate on the stage's own virtual ground gives a class-AB pull-up at the
+same rest current, but it leaves a slow dip after the peak, 0.35 to 0.83 % at
+ss_cold and 10 % of full scale in the rows above. A larger C_F, a larger C_f1, a
+smaller N, a series resistor ahead of C1 and smaller Miller capacitors did not
+help. None of these changes is in the design yet. inl_wide misses at ff_hot with
+each of them (5.4 to 7.5 %), because the output rests at 0.87 V there and clips
+about 0.92 V above it.
