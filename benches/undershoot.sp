@@ -43,13 +43,24 @@ echo "corner temperature $corner_temp C"
 * Runs 1 to 3 try the peaking bits at 27 C, MSB first, and keep a bit while the
 * peak comes no later than 120 ns. Runs 4 and 5 try the gain bits at the corner
 * temperature and keep a bit while the gain stays at 7.8 mV/fC or above. Run 6
-* repeats the codes found, at the corner temperature.
+* repeats the codes found at the corner temperature, unless run 4 or 5 already
+* ran at them.
 set trim_bits = ( 4 2 1 0 0 0 )
 set gtrim_bits = ( 0 0 0 2 1 0 )
 set trim_code = 0
 set gtrim_code = 0
+set final_run = 0
 option temp=27
 foreach run 1 2 3 4 5 6
+  if $run eq 6
+    if $final_run gt 0
+      * The next run wrote its trial codes into this plot before its transient.
+      setplot $final_plot
+      let trim = $trim_code
+      let gtrim = $gtrim_code
+      break
+    end
+  end
   if $run eq 4
     option temp=$corner_temp
   end
@@ -85,6 +96,8 @@ foreach run 1 2 3 4 5 6
   if $gtrim_bits[$run] gt 0
     if gain_mv_fc ge 7.8
       set gtrim_code = $trial_gtrim
+      set final_run = $run
+      set final_plot = $curplot
     end
   end
 end
@@ -143,6 +156,7 @@ if gain_mv_fc gt 0
     * WHOLE TAIL
     * A 10 ns step moves rise_pct and the late dip by less than 0.001 points
     * against a 1 ns step at tt, ss_cold and ff_hot, at 10 % and at full scale.
+    * A 20 ns step reads the tail of an ideal CR-RC^2 at 8 peaking times 9 % low.
     tran 0.2n $stop 0 10n
     let trim = {$first}.trim
     let gtrim = {$first}.gtrim

@@ -111,7 +111,8 @@ Benches
 Every bench is a plain ngspice deck under benches/ that ``signoff`` runs at the
 9 corners, with C_det = 12 pF and 1 pF on the output. The transient benches copy
 the trim search of the pulse bench (three peaking bits at 27 C, two gain bits at
-the corner's temperature, a last run at the codes found) and take full scale as
+the corner's temperature, and a last run at the codes found unless one of the
+gain runs was already at them) and take full scale as
 the charge that gives 0.8 V at the peak at those codes.
 
 - inl: 8 charges from 5 to 100 % of full scale, closer together near the top,
