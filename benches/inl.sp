@@ -163,57 +163,110 @@ if scale_found * (inl_1v_points ge 1)
   * The 1 ns step holds the peaks at tt within 0.04 % of a 0.5 ns step, where a
   * 2 ns step moves them by up to 0.3 %. The transient runs 250 ns past the
   * injection, 50 ns longer than a search run, because a clipped pulse peaks
-  * 193 ns after the injection at ss_cold.
-  let pulse_stop = inject_s + 250n
-  set pulse_stop = "$&pulse_stop"
+  * 193 ns after the injection at ss_cold. A point whose peak lies in the last
+  * 10 ns runs once more over 500 ns before it is lost, because a clipped large
+  * pulse can peak later still.
   let index = 0
   while index lt inl_1v_points
     let pulse_shape[1] = charges[index] / 1n
     alter @iin[pulse] = pulse_shape
     let fraction = fractions[index]
     set fraction = "$&fraction"
-    set point_number = "$&index"
+    let number = index + 1
+    set point_number = "$&number"
 
-    tran 0.2n $pulse_stop 0 1n
+    foreach pass 1 2
+      let pulse_stop = inject_s + 250n * $pass
+      let window_ns = 250 * $pass
+      set pulse_stop = "$&pulse_stop"
+      set window_ns = "$&window_ns"
 
-    let out_v = v(out)
-    let settled = (time ge (inject_s - 10n)) * (time lt inject_s)
-    let baseline = mean(out_v * settled) / mean(settled)
-    let rise = (out_v - baseline) * (time ge inject_s)
-    let peak = vecmax(rise)
-    let peaking_ns = 1e9 * (vecmax(time * (rise ge peak)) - inject_s)
-    let found = (peak ge 1m) * (peaking_ns le 1e9 * ($pulse_stop - 10n - inject_s))
-    echo "point $point_number at $fraction of full scale: $&peak V at $&peaking_ns ns"
-    set pulse_plot = $curplot
-    setplot $fit_plot
-    let peaks[index] = {$pulse_plot}.peak
-    let found[index] = {$pulse_plot}.found
-    destroy $pulse_plot
+      tran 0.2n $pulse_stop 0 1n
+
+      let out_v = v(out)
+      let settled = (time ge (inject_s - 10n)) * (time lt inject_s)
+      let baseline = mean(out_v * settled) / mean(settled)
+      let rise = (out_v - baseline) * (time ge inject_s)
+      let peak = vecmax(rise)
+      let peaking_ns = 1e9 * (vecmax(time * (rise ge peak)) - inject_s)
+      echo "point $point_number at $fraction of full scale over $window_ns ns: $&peak V at $&peaking_ns ns"
+      set pulse_plot = $curplot
+      setplot $fit_plot
+      let peak = {$pulse_plot}.peak
+      let peaking_ns = {$pulse_plot}.peaking_ns
+      destroy $pulse_plot
+
+      let late = peaking_ns gt window_ns - 10
+      if late eq 0
+        break
+      end
+      if $pass eq 1
+        echo "point $point_number still rising at the end of $window_ns ns, run again over twice as long"
+      end
+    end
+
+    * LOST POINT
+    let peaks[index] = peak
+    let found[index] = (peak ge 1m) * (late eq 0)
+    if peak lt 1m
+      echo "point $point_number at $fraction of full scale lost: its peak of $&peak V is under 1 mV"
+    end
+    if late
+      echo "point $point_number at $fraction of full scale lost: still rising at the end of $window_ns ns, largest value at $&peaking_ns ns"
+    end
+    let index = index + 1
+  end
+
+  * LOST POINTS BY FIT
+  let lost = 1 - found
+  set narrow_lost = ""
+  set every_lost = ""
+  let index = 0
+  while index lt inl_1v_points
+    if lost[index]
+      let number = index + 1
+      set number = "$&number"
+      set every_lost = "$every_lost $number"
+      if narrow[index]
+        set narrow_lost = "$narrow_lost $number"
+      end
+    end
     let index = index + 1
   end
 
   * STRAIGHT-LINE FITS
-  * A window prints its figure only with five points or more and every peak found.
+  * A fit prints its figure only with five points or more and every peak found.
   let charges_fc = 1e15 * charges
-  let lost = 1 - found
-  if (inl_points ge 5) * (vecmax(narrow * lost) eq 0)
-    let mean_charge = mean(narrow * charges_fc) / mean(narrow)
-    let mean_peak = mean(narrow * peaks) / mean(narrow)
-    let slope = mean(narrow * (charges_fc - mean_charge) * (peaks - mean_peak)) / mean(narrow * (charges_fc - mean_charge) ^ 2)
-    let deviation = narrow * (peaks - mean_peak - slope * (charges_fc - mean_charge))
-    let inl_pct = 100 * vecmax(abs(deviation)) / 0.8
-    print inl_pct
+  if inl_points lt 5
+    echo "inl_pct not printed: $&inl_points points up to full scale, 5 needed"
+  else
+    if vecmax(narrow * lost) gt 0
+      echo "inl_pct not printed: lost points$narrow_lost"
+    else
+      let mean_charge = mean(narrow * charges_fc) / mean(narrow)
+      let mean_peak = mean(narrow * peaks) / mean(narrow)
+      let slope = mean(narrow * (charges_fc - mean_charge) * (peaks - mean_peak)) / mean(narrow * (charges_fc - mean_charge) ^ 2)
+      let deviation = narrow * (peaks - mean_peak - slope * (charges_fc - mean_charge))
+      let inl_pct = 100 * vecmax(abs(deviation)) / 0.8
+      print inl_pct
+    end
   end
-  if (inl_1v_points ge 5) * (vecmax(lost) eq 0)
-    let mean_charge = mean(charges_fc)
-    let mean_peak = mean(peaks)
-    let slope = mean((charges_fc - mean_charge) * (peaks - mean_peak)) / mean((charges_fc - mean_charge) ^ 2)
-    let deviation = peaks - mean_peak - slope * (charges_fc - mean_charge)
-    let inl_1v_pct = 100 * vecmax(abs(deviation)) / 1.0
-    print inl_1v_pct
+  if inl_1v_points lt 5
+    echo "inl_1v_pct not printed: $&inl_1v_points points, 5 needed"
+  else
+    if vecmax(lost) gt 0
+      echo "inl_1v_pct not printed: lost points$every_lost"
+    else
+      let mean_charge = mean(charges_fc)
+      let mean_peak = mean(peaks)
+      let slope = mean((charges_fc - mean_charge) * (peaks - mean_peak)) / mean((charges_fc - mean_charge) ^ 2)
+      let deviation = peaks - mean_peak - slope * (charges_fc - mean_charge)
+      let inl_1v_pct = 100 * vecmax(abs(deviation)) / 1.0
+      print inl_1v_pct
+    end
   end
 else
-  echo "nothing to fit: no peak at the codes found or no points"
+  echo "inl_pct and inl_1v_pct not printed: no peak at the codes found or no points"
 end
 .endc
 .end

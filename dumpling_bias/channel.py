@@ -68,7 +68,9 @@ AMPLIFIERS = {  # input length and area, mirror and output length
     2: {"l": 0.35, "area": 150.0, "mirror_l": 2.0, "mirror_drop": 0.15},
     3: {"l": 0.25, "area": 60.0, "mirror_l": 2.0, "mirror_drop": 0.1},
 }
-AMP_OUTPUT = {1: 20e-6, 2: 20e-6, 3: 40e-6}  # A, output stage
+AMP_OUTPUT = {1: 20e-6, 2: 20e-6, 3: 40e-6}  # A, output stage at rest
+COUPLING = 1.5  # coupling capacitor of the pull-up gate, of the pull-up's C_gg
+HOLD = {"w": 5.0, "l": 5.0, "nf": 2}  # off pfet that holds the pull-up gate
 FINGER_W = 5.0
 
 
@@ -257,7 +259,16 @@ def size_amplifier(table, stage, level_vsg, current, vdd):
     if drop:
         mirror["source"] = resistor_for(table, drop / i_in / 1e3)
     return {"input": {"w": FINGER_W, "l": l, "nf": nf_in}, "diode_nf": diode_nf, "load_nf": load_nf,
-            "mirror": mirror, "output": {"w": FINGER_W, "l": OUTPUT_L, "nf": out_nf}}
+            "mirror": mirror, "output": {"w": FINGER_W, "l": OUTPUT_L, "nf": out_nf}, "hold": dict(HOLD)}
+
+
+def size_coupling(table, fit, amp, level_vsg, vdd):
+    """The capacitor that couples the pull-up gate to the drive of the output nfet, COUPLING of the pull-up's C_gg."""
+    inp = amp["input"]
+    c_gate = table.lookup("pfet_01v8", inp["w"], inp["l"], level_vsg, vdd / 2)["cgg_w"] * inp["w"] * amp["load_nf"] * 1e12
+    c_coupling = COUPLING * c_gate
+    units = max(1, math.ceil(c_coupling / mim(fit, 25.0)))
+    return {"side": side_for(fit, c_coupling / units), "units": units}
 
 
 def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, input_max=I_INPUT_MAX):
@@ -330,8 +341,9 @@ def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, 
     level_filter = {"r": resistor_for(table, LEVEL_FILTER_R / 1e3),
                     "c": {"w": 5.0, "l": 5.0, "nf": even(1 / (2 * math.pi * LEVEL_FILTER_R * LEVEL_FILTER_HZ) * 1e12
                                                           / CAP_PER_FINGER)}}
-    for amplifier in amplifiers.values():
+    for stage, amplifier in amplifiers.items():
         amplifier["level_filter"] = level_filter
+        amplifier["coupling"] = size_coupling(table, fit, amplifier, targets[stage], vdd)
 
     size = {
         "csa": {"l1": l1, "m1_nf": m1_nf,
@@ -355,7 +367,7 @@ def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, 
 
 
 # OPERATING POINT
-def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest):
+def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest, fit):
     """Currents, small-signal values and noise of one amplifier at one corner."""
     inp, mirror, out = amp["input"], amp["mirror"], amp["output"]
     unit = level_current / amp["diode_nf"]
@@ -382,7 +394,12 @@ def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest):
     p_o = point(table, "nfet_01v8", out["w"], out["l"], vgs_out, out_rest)
     p_l = point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vdd - out_rest)
     w_in, w_n, w_o, w_l = (inp["nf"] * inp["w"], mirror["nf"] * mirror["w"], out["nf"] * out["w"], amp["load_nf"] * inp["w"])
-    gm_in, gm_o = p_in["gm_w"] * w_in, p_o["gm_w"] * w_o
+    # The pull-up gate follows the drive of the output nfet through the coupling divider, from well under
+    # the noise band up, so the pull-up adds its own gm to the output stage.
+    c_pull_up = p_l["cgg_w"] * w_l * 1e12
+    c_coupling = mim(fit, amp["coupling"]["side"], amp["coupling"]["units"])
+    coupling = c_coupling / (c_coupling + c_pull_up)
+    gm_in, gm_o = p_in["gm_w"] * w_in, p_o["gm_w"] * w_o + coupling * p_l["gm_w"] * w_l
     first = gm_in / (p_in["gds_w"] * w_in + p_n["gds_w"] * w_n / loop_n)
     second = gm_o / (p_o["gds_w"] * w_o + p_l["gds_w"] * w_l + load_g_ms * 1e-3)
 
@@ -407,8 +424,11 @@ def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest):
             "a0": first * second, "c_in_pf": p_in["cgg_w"] * w_in * 1e12, "noise": density,
             "power_a": level_current + 2 * i_in + i_out, "gm_mirror": p_n["gm_w"] * w_n / loop_n,
             "gm_id_diode": point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vsg)["gm_id"],
-            "c_miller_pf": MILLER_FRACTION * p_o["cgg_w"] * w_o * 1e12,
-            "c_stage_pf": (p_o["cgg_w"] * w_o + 0.5 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in) * 1e12,
+            "c_miller_pf": MILLER_FRACTION * (p_o["cgg_w"] * w_o * 1e12 + coupling * c_pull_up),
+            "c_stage_pf": (p_o["cgg_w"] * w_o + 0.5 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in) * 1e12
+            + c_coupling * c_pull_up / (c_coupling + c_pull_up),
+            "coupling": coupling, "c_coupling_pf": c_coupling, "c_pull_up_pf": c_pull_up,
+            "vsg_load": vsg, "vgs_out": vgs_out, "gm_pull_up": p_l["gm_w"] * w_l, "gm_pull_down": p_o["gm_w"] * w_o,
             "mirror_mhz": p_n["gm_w"] * w_n / loop_n
             / (2 * math.pi * (2 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in)) / 1e6}
 
@@ -535,14 +555,14 @@ def operating_point(table, corner, cur, char, size):
     k2 = r_f2 / r_in2
     levels = {}
     loads = {1: 1 / op["r1_kohm"][4] + 1 / r_in2, 2: 1 / r_f2 + 1 / op["r_in3_kohm"][1], 3: 1 / r_f3}
-    amp1 = amplifier_point(table, size["a1"], cur["isnk_a1"], vdd, loads[1], v0)
-    amp2 = amplifier_point(table, size["a2"], cur["isnk_a2"], vdd, loads[2], v0 + 0.3)
+    amp1 = amplifier_point(table, size["a1"], cur["isnk_a1"], vdd, loads[1], v0, fit)
+    amp2 = amplifier_point(table, size["a2"], cur["isnk_a2"], vdd, loads[2], v0 + 0.3, fit)
     rest2 = amp2["v_in"] + k2 * (amp2["v_in"] - amp1["v_in"])
-    amp2 = amplifier_point(table, size["a2"], cur["isnk_a2"], vdd, loads[2], rest2)
-    amp3 = amplifier_point(table, size["a3"], cur["isnk_a3"], vdd, loads[3], 0.5)
+    amp2 = amplifier_point(table, size["a2"], cur["isnk_a2"], vdd, loads[2], rest2, fit)
+    amp3 = amplifier_point(table, size["a3"], cur["isnk_a3"], vdd, loads[3], 0.5, fit)
     k3 = r_f3 / op["r_in3_kohm"][1]
     rest3 = amp3["v_in"] - k3 * (rest2 - amp3["v_in"])
-    amp3 = amplifier_point(table, size["a3"], cur["isnk_a3"], vdd, loads[3], max(rest3, 0.1))
+    amp3 = amplifier_point(table, size["a3"], cur["isnk_a3"], vdd, loads[3], max(rest3, 0.1), fit)
     op["amplifiers"] = {1: amp1, 2: amp2, 3: amp3}
     levels.update(csa_in=v0, csa_out=v0, vg1=amp1["v_in"], s1=amp1["v_in"], vg2=amp2["v_in"], s2=rest2,
                   vg3=amp3["v_in"], out=rest3, mf_gate=char["v_gate"])

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -9,6 +10,7 @@ from dumpling_bias.errors import DesignError
 INL = ROOT / "benches/inl.sp"
 BENT = CASES / "ideal_inl_bent.spice"
 CRRC2 = CASES / "ideal_crrc2.spice"
+LATE = CASES / "ideal_inl_late.spice"
 SEARCH_FIGURES = ("trim", "gtrim", "gain_mv_fc", "inl_points")
 FIGURES = (*SEARCH_FIGURES, "inl_pct", "inl_1v_pct")
 
@@ -117,3 +119,44 @@ def test_output_still_rising_at_the_end_voids_its_windows(tmp_path, latch, print
         else:
             with pytest.raises(DesignError, match=f"no value for {name}"):
                 parse(log, (name,))
+
+
+# LATE PEAKS
+def test_late_peak_is_found_over_the_doubled_window(tmp_path):
+    # The slow shaper peaks the three wide points 293 ns after the injection, past 250 ns but well inside 500 ns.
+    log = ngspice(deck(INL, LATE, params={"ideal_bend": 0.05, "ideal_late": 0.85, "ideal_slow": 2.5}), tmp_path)
+    figures = parse(log, FIGURES)
+    hand = expected(bend=0.05)
+    assert close(figures["inl_pct"], hand["inl_pct"], 0.01)
+    assert close(figures["inl_1v_pct"], hand["inl_1v_pct"], 0.01)
+    for point in (9, 10, 11):
+        assert f"point {point} still rising at the end of 250 ns, run again over twice as long" in log
+    assert log.count("over 500 ns:") == 3
+    assert " lost" not in log and "not printed" not in log
+
+
+@pytest.mark.parametrize("late, slow, slow_gain, lost, reason", [
+    (0.85, 4.5, 1, (9, 10, 11), "still rising at the end of 500 ns, largest value at 500 ns"),
+    (0.85, 1, 0, (9, 10, 11), r"its peak of \S+ V is under 1 mV"),
+    (0.78, 4.5, 1, (8, 9, 10, 11), "still rising at the end of 500 ns, largest value at 500 ns"),
+])
+def test_lost_point_is_named_with_its_reason(tmp_path, late, slow, slow_gain, lost, reason):
+    # A slow shaper peaking 527 ns after the injection is late even for the doubled window, and one without gain
+    # leaves the pulse flat.
+    params = {"ideal_bend": 0.05, "ideal_late": late, "ideal_slow": slow, "ideal_slow_gain": slow_gain}
+    log = ngspice(deck(INL, LATE, params=params), tmp_path)
+    hand = expected(bend=0.05)
+    points = fractions(8, 3)
+    for point in lost:
+        fraction = re.escape(f"{points[point - 1]:g}")
+        assert re.search(rf"^point {point} at {fraction} of full scale lost: {reason}$", log, re.M)
+    assert len(re.findall(r"^point \d+ at \S+ of full scale lost: ", log, re.M)) == len(lost)
+    assert (f"point {lost[0]} still rising at the end of 250 ns" in log) == (slow > 1)
+
+    for name, blocking in (("inl_pct", [point for point in lost if point <= 8]), ("inl_1v_pct", lost)):
+        if blocking:
+            assert f"{name} not printed: lost points {' '.join(map(str, blocking))}\n" in log
+            with pytest.raises(DesignError, match=f"no value for {name}"):
+                parse(log, (name,))
+        else:
+            assert close(parse(log, (name,))[name], hand[name], 0.01)
