@@ -39,11 +39,16 @@ MF_W, MF_L, MF_NF = 5.0, 2.0, 2  # W/L = 5
 N_ZERO = 3
 DV2, DV3 = 0.10, 0.15  # V, level shifts of A2 and A3
 A1_WINDOW = 0.020  # V, A1 virtual ground against V0
-GBW_MHZ = 100.0
+GBW_MHZ = 100.0  # where each amplifier's compensation starts
+GBW_LEAST = 25.0  # MHz, under which the compensation gives up
+PHASE_MARGIN = 60.0  # deg, of each stage's loop at the design corner and its fastest feedback (highest code)
+WIRING_INNER_PF = 0.2  # pF on each amplifier's mirror node n1 and drive node n2 (0.11 to 0.24 pF in the
+# extraction of commit 42f98c0, whose input rows still held the pull-ups)
 R_FEEDBACK = 200.0  # kOhm, R_f2 and R_f3
 K2 = 2.0
 G1 = 4.0  # N C_F / C_f1, where the swing plan starts
 TRIM_BASE, TRIM_STEP = 0.52, 0.125  # tau scale of code 0 and of each step
+TRIM_CODES = 8  # peaking codes, trim[2:0]
 GAIN_STEP = 0.09  # R_in3 grows by this for each gain step
 GATE_FILTER_R, GATE_FILTER_HZ = 2e6, 8e3
 CASCODE_GATE_PF, CASCODE_FILTER_R = 10.0, 1e6
@@ -66,11 +71,11 @@ OUTPUT_L = 0.5
 DRAIN_FRACTION = 0.3  # drain junction and overlap of a device, of its C_gg
 MILLER_FRACTION = 0.25  # gate-drain overlap of the output device, of its C_gg  # strong inversion keeps the mirror's share of the offset small
 AMPLIFIERS = {  # input length and area, mirror and output length
-    1: {"l": 0.5, "area": 100.0, "mirror_l": 2.0, "mirror_drop": 0.15},
-    2: {"l": 0.35, "area": 150.0, "mirror_l": 2.0, "mirror_drop": 0.15},
-    3: {"l": 0.25, "area": 60.0, "mirror_l": 2.0, "mirror_drop": 0.1},
+    1: {"l": 0.5, "area": 100.0, "mirror_l": 0.5, "mirror_drop": 0.10},
+    2: {"l": 0.35, "area": 150.0, "mirror_l": 0.5, "mirror_drop": 0.10},
+    3: {"l": 0.25, "area": 60.0, "mirror_l": 0.5, "mirror_drop": 0.10},
 }
-AMP_OUTPUT = {1: 20e-6, 2: 20e-6, 3: 40e-6}  # A, output stage at rest
+AMP_OUTPUT = {1: 12e-6, 2: 12e-6, 3: 24e-6}  # A, output stage at rest
 COUPLING = 1.5  # coupling capacitor of the pull-up gate, of the pull-up's C_gg
 HOLD = {"w": 5.0, "l": 5.0, "nf": 2}  # off pfet that holds the pull-up gate
 FINGER_W = 5.0
@@ -258,10 +263,10 @@ def size_amplifier(table, stage, level_vsg, current, vdd, out_rest=None):
     nf_in = paired(plan["area"] / l / FINGER_W)
     diode_density = table.lookup("pfet_01v8", FINGER_W, l, level_vsg, level_vsg)["id_w"]
     diode_nf = paired(current / diode_density / FINGER_W)
-    unit = current / diode_nf  # A per finger of the replica
-    if out_rest is not None:
-        unit *= table.lookup("pfet_01v8", FINGER_W, l, level_vsg, vdd - out_rest)["id_w"] / diode_density
-    load_nf = even(AMP_OUTPUT[stage] / unit)
+    unit = current / diode_nf  # A per finger of the replica and of the input pair
+    vsd_load = vdd - out_rest if out_rest is not None else level_vsg
+    load_unit = unit * table.lookup("pfet_01v8", FINGER_W, l, level_vsg, vsd_load)["id_w"] / diode_density
+    load_nf = even(AMP_OUTPUT[stage] / load_unit)
     i_in = unit * nf_in
 
     mirror_l = plan["mirror_l"]
@@ -277,14 +282,14 @@ def size_amplifier(table, stage, level_vsg, current, vdd, out_rest=None):
     mirror = {"w": FINGER_W, "l": mirror_l, "nf": mirror_nf}
     if drop:
         mirror["source"] = resistor_for(table, drop / i_in / 1e3)
-    return {"input": {"w": FINGER_W, "l": l, "nf": nf_in}, "diode_nf": diode_nf, "load_nf": load_nf,
+    return {"input": {"w": FINGER_W, "l": l, "nf": nf_in}, "diode_nf": diode_nf, "load_nf": load_nf, "load_l": l,
             "mirror": mirror, "output": {"w": FINGER_W, "l": OUTPUT_L, "nf": out_nf}, "hold": dict(HOLD)}
 
 
 def size_coupling(table, fit, amp, level_vsg, vdd):
     """The capacitor that couples the pull-up gate to the drive of the output nfet, COUPLING of the pull-up's C_gg."""
     inp = amp["input"]
-    c_gate = table.lookup("pfet_01v8", inp["w"], inp["l"], level_vsg, vdd / 2)["cgg_w"] * inp["w"] * amp["load_nf"] * 1e12
+    c_gate = table.lookup("pfet_01v8", inp["w"], amp["load_l"], level_vsg, vdd / 2)["cgg_w"] * inp["w"] * amp["load_nf"] * 1e12
     c_coupling = COUPLING * c_gate
     units = max(1, math.ceil(c_coupling / mim(fit, 25.0)))
     return {"side": side_for(fit, c_coupling / units), "units": units}
@@ -410,14 +415,14 @@ def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest, fit):
     n1 = vds_n + i_in * r_mirror
     vsg_in = vgs_for(table, "pfet_01v8", inp["w"], inp["l"], vdd - n1, i_in / (inp["nf"] * inp["w"]))
 
-    i_out = amp["load_nf"] * inp["w"] * point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vdd - out_rest)["id_w"]
+    i_out = amp["load_nf"] * inp["w"] * point(table, "pfet_01v8", inp["w"], amp["load_l"], vsg, vdd - out_rest)["id_w"]
     vgs_out = vgs_for(table, "nfet_01v8", out["w"], out["l"], out_rest, i_out / (out["nf"] * out["w"]))
 
     p_in = point(table, "pfet_01v8", inp["w"], inp["l"], vsg_in, vdd - n1)
     p_n = point(table, "nfet_01v8", mirror["w"], mirror["l"], vds_n, vds_n)
     loop_n = 1 + p_n["gm_w"] * mirror["w"] * mirror["nf"] * r_mirror
     p_o = point(table, "nfet_01v8", out["w"], out["l"], vgs_out, out_rest)
-    p_l = point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vdd - out_rest)
+    p_l = point(table, "pfet_01v8", inp["w"], amp["load_l"], vsg, vdd - out_rest)
     w_in, w_n, w_o, w_l = (inp["nf"] * inp["w"], mirror["nf"] * mirror["w"], out["nf"] * out["w"], amp["load_nf"] * inp["w"])
     # The pull-up gate follows the drive of the output nfet through the coupling divider, from well under
     # the noise band up, so the pull-up adds its own gm to the output stage.
@@ -451,15 +456,15 @@ def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest, fit):
             "gm_id_diode": point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vsg)["gm_id"],
             "c_miller_pf": MILLER_FRACTION * (p_o["cgg_w"] * w_o * 1e12 + coupling * c_pull_up),
             "c_stage_pf": (p_o["cgg_w"] * w_o + 0.5 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in) * 1e12
-            + c_coupling * c_pull_up / (c_coupling + c_pull_up),
+            + c_coupling * c_pull_up / (c_coupling + c_pull_up) + WIRING_INNER_PF,
             "coupling": coupling, "c_coupling_pf": c_coupling, "c_pull_up_pf": c_pull_up,
             "vsg_load": vsg, "vgs_out": vgs_out, "gm_pull_up": p_l["gm_w"] * w_l, "gm_pull_down": p_o["gm_w"] * w_o,
             "vdsat_pull_up": 2 / p_l["gm_id"], "vdsat_pull_down": 2 / p_o["gm_id"],
             "c_drain_pf": DRAIN_FRACTION * (p_o["cgg_w"] * w_o + p_l["cgg_w"] * w_l) * 1e12,
-            "pull_up_a": lambda vsg_load, vsd: w_l * point(table, "pfet_01v8", inp["w"], inp["l"], vsg_load, vsd)["id_w"],
+            "pull_up_a": lambda vsg_load, vsd: w_l * point(table, "pfet_01v8", inp["w"], amp["load_l"], vsg_load, vsd)["id_w"],
             "pull_down_a": lambda vgs, vds: w_o * point(table, "nfet_01v8", out["w"], out["l"], vgs, vds)["id_w"],
             "mirror_mhz": p_n["gm_w"] * w_n / loop_n
-            / (2 * math.pi * (2 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in)) / 1e6}
+            / (2 * math.pi * (2 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in + WIRING_INNER_PF * 1e-12)) / 1e6}
 
 
 def operating_point(table, corner, cur, char, size):
@@ -614,9 +619,49 @@ def amplifier_model(op, size, stage):
     load = {1: op["c_f1_pf"], 2: op["c_f2_pf"][4], 3: op["c_f3_pf"][4] + OUT_LOAD_PF}[stage] + WIRING_PF
     inner = amp["c_stage_pf"]
     p2 = amp["gm_out"] * cc / (inner * load + cc * (inner + load)) * 1e12 / (2 * math.pi) / 1e6
-    # half of the signal passes the mirror, a doublet at its pole and twice that
+    # the reference gate is held, so the whole signal passes the mirror: a pole in the path, not a doublet
     mirror = 2 * math.pi * amp["mirror_mhz"] * 1e-3
-    return amplifier_gain(amp["a0"], gbw, p2) * (1 + S / (2 * mirror)) / (1 + S / mirror), gbw, p2
+    return amplifier_gain(amp["a0"], gbw, p2) / (1 + S / mirror), gbw, p2
+
+
+def stage_networks(op, size, code, gain_code):
+    """Input admittance, feedback admittance and virtual-ground capacitance of each stage, in mS and pF."""
+    n = size["pole_zero"]["n"]
+    amps = op["amplifiers"]
+    return {1: (admittance(op["r_f_kohm"] / n, op["c1_pf"]), admittance(op["r1_kohm"][code], op["c_f1_pf"]),
+                amps[1]["c_in_pf"] + 0.1),
+            2: (admittance(op["r_in2_kohm"]), admittance(op["r_f2_kohm"], op["c_f2_pf"][code]), amps[2]["c_in_pf"] + 0.2),
+            3: (admittance(op["r_in3_kohm"][gain_code]), admittance(op["r_f3_kohm"], op["c_f3_pf"][code]),
+                amps[3]["c_in_pf"] + 0.2)}
+
+
+def loop_margin(gain, y_in, y_feedback, c_ground, f_low_mhz=0.01, f_high_mhz=3000.0, points=2000):
+    """Phase margin in degrees and crossover in MHz of an inverting stage's loop, the amplifier's gain times the
+    share of its output that the feedback returns to the virtual ground, its source held. A loop that never
+    falls to 1 in the range, or never rises above it, raises DesignError."""
+    f = np.geomspace(f_low_mhz, f_high_mhz, points)
+    s = 2j * math.pi * f * 1e-3  # rad/ns
+    loop = gain.at(s) * y_feedback.at(s) / (y_in.at(s) + y_feedback.at(s) + s * c_ground)
+    magnitude = np.abs(loop)
+    if not magnitude[0] > 1.0:
+        raise DesignError(f"a stage loop is under 1 at {f_low_mhz:g} MHz")
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if below.size == 0:
+        raise DesignError(f"a stage loop stays over 1 up to {f_high_mhz:g} MHz")
+    k = below[0]
+    phase = np.unwrap(np.angle(loop))
+    # the loop of an inverting stage is positive at DC in this form, so the margin is 180 degrees plus its phase
+    crossing = np.interp(0.0, [-math.log(magnitude[k - 1]), -math.log(magnitude[k])], [phase[k - 1], phase[k]])
+    f_cross = math.exp(np.interp(0.0, [-math.log(magnitude[k - 1]), -math.log(magnitude[k])],
+                                 [math.log(f[k - 1]), math.log(f[k])]))
+    return 180.0 + math.degrees(crossing - phase[0]), f_cross
+
+
+def phase_margins(op, size, code=TRIM_CODES - 1, gain_code=0):
+    """Each stage's loop margin and crossover at one pair of codes: the highest peaking code has the largest
+    feedback capacitors, the fastest feedback."""
+    networks = stage_networks(op, size, code, gain_code)
+    return {stage: loop_margin(amplifier_model(op, size, stage)[0], *networks[stage]) for stage in (1, 2, 3)}
 
 
 def chain(op, size, code, gain_code, c_det=C_DET):
@@ -626,15 +671,8 @@ def chain(op, size, code, gain_code, c_det=C_DET):
     y_zero = admittance(op["r_f_kohm"] / n, op["c1_pf"])
     csa = {"y_feedback": y_feedback, "c_input": c_det + op["c_m1_pf"] + 0.3, "gm": op["gm_m1"] * 1e3,
            "y_out": admittance(op["r_out_kohm"], 0.3), "y_zero": y_zero}
-    gains = {k: amplifier_model(op, size, k)[0] for k in (1, 2, 3)}
-    amps = op["amplifiers"]
-    stages = [
-        Stage(y_zero, admittance(op["r1_kohm"][code], op["c_f1_pf"]), amps[1]["c_in_pf"] + 0.1, gains[1]),
-        Stage(admittance(op["r_in2_kohm"]), admittance(op["r_f2_kohm"], op["c_f2_pf"][code]), amps[2]["c_in_pf"] + 0.2,
-              gains[2]),
-        Stage(admittance(op["r_in3_kohm"][gain_code]), admittance(op["r_f3_kohm"], op["c_f3_pf"][code]),
-              amps[3]["c_in_pf"] + 0.2, gains[3]),
-    ]
+    networks = stage_networks(op, size, code, gain_code)
+    stages = [Stage(*networks[k], amplifier_model(op, size, k)[0]) for k in (1, 2, 3)]
     return shaper.chain(csa, stages)
 
 
@@ -941,13 +979,23 @@ def shaper_size(table, fit, cf_units, tau_ns, r_in3_kohm, g1=G1, k2=K2):
 
 
 def compensate(table, fit, size, op):
-    """Miller capacitor for GBW_MHZ and the nulling resistor at 1/gm of the output stage."""
+    """Miller capacitor and the nulling resistor at 1/gm of the output stage. Each amplifier starts at GBW_MHZ and
+    gives up bandwidth in steps of 10 % until its stage's loop keeps PHASE_MARGIN at the highest peaking code."""
     for stage in (1, 2, 3):
         amp = op["amplifiers"][stage]
-        cc = amp["gm_in"] / (2 * math.pi * GBW_MHZ * 1e6) * 1e12 - amp["c_miller_pf"]
-        units = max(1, math.ceil(cc / mim(fit, 25.0)))
-        size[f"a{stage}"].update(cc_side=side_for(fit, cc / units), cc_units=units,
-                                 rz=resistor_for(table, 1.0 / amp["gm_out"] / 1e3))
+        gbw = GBW_MHZ
+        while True:
+            cc = amp["gm_in"] / (2 * math.pi * gbw * 1e6) * 1e12 - amp["c_miller_pf"]
+            units = max(1, math.ceil(cc / mim(fit, 25.0)))
+            size[f"a{stage}"].update(cc_side=side_for(fit, cc / units), cc_units=units,
+                                     rz=resistor_for(table, 1.0 / amp["gm_out"] / 1e3))
+            margin, _ = phase_margins(op, size)[stage]
+            if margin >= PHASE_MARGIN:
+                break
+            gbw *= 0.9
+            if gbw < GBW_LEAST:
+                raise DesignError(f"A{stage} keeps only {margin:.0f} degrees of phase margin at {gbw / 0.9:.0f} MHz, "
+                                  f"under the {PHASE_MARGIN:g} that the shaper needs")
 
 
 def complete(tables_by_corner, currents, chars, specification, size, fit, c_det=C_DET):
@@ -1056,9 +1104,12 @@ def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
     for stage in (1, 2, 3):
         devices[f"A{stage}_MIN"] = {"gm_s": amps[stage]["gm_in"], "id_a": amps[stage]["i_in"]}
     loop = {}
+    margins = phase_margins(op, size)
     for stage in (1, 2, 3):
         _, gbw, p2 = amplifier_model(op, size, stage)
-        loop[f"a{stage}"] = {"a0_db": 20 * math.log10(amps[stage]["a0"]), "gbw_mhz": gbw, "p2_mhz": p2}
+        loop[f"a{stage}"] = {"a0_db": 20 * math.log10(amps[stage]["a0"]), "gbw_mhz": gbw, "p2_mhz": p2,
+                             "mirror_mhz": amps[stage]["mirror_mhz"], "phase_margin_deg": margins[stage][0],
+                             "crossover_mhz": margins[stage][1]}
     return {
         "trim": trim, "gtrim": gain_code,
         "peaking_ns": peaking[trim], "gain_mv_fc": gains[gain_code], "enc_e": total,

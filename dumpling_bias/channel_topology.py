@@ -13,7 +13,8 @@ MIM = "cap_mim_m3_1"
 # netlist keeps, and the CSA input in its guard ring
 LAYOUT = {"mirrors": ["m2", "m3", "m4", "m5", "a1_in", "a2_in", "a3_in"],
           "quiet": ["in", "csa_out", "vg1", "s1", "r1_t0", "r1_t1", "r1_t2", "vg2", "s2", "cf2_t0", "cf2_t1", "cf2_t2",
-                    "vg3", "out", "rin3_t0", "rin3_t1", "cf3_t0", "cf3_t1", "cf3_t2", "a1_n2", "a2_n2", "a3_n2"],
+                    "vg3", "out", "rin3_t0", "rin3_t1", "cf3_t0", "cf3_t1", "cf3_t2", "a1_n2", "a2_n2", "a3_n2",
+                    "a1_pg", "a2_pg", "a3_pg"],
           "signal": ["in", "csa_out", "fold", "x5", "vgf", "v0r", "vg1", "s1", "r1_t0", "r1_t1", "r1_t2", "vg2", "s2",
                      "cf2_t0", "cf2_t1", "cf2_t2", "vg3", "out", "rin3_t0", "rin3_t1", "cf3_t0", "cf3_t1", "cf3_t2"]
           + [f"a{stage}_{node}" for stage in (1, 2, 3) for node in ("n1", "n2", "z", "s1", "s2", "pg")],
@@ -87,7 +88,9 @@ def _amplifier(devices, stage, size, vin, vout):
                       f"a{stage}_rm", "mirror source, divides the mirror noise" if k == 0 else "")
     _nfet(devices, f"{a}_MO", out["w"], out["l"], out["nf"], vout, n2, group=f"a{stage}_out", about="output stage")
     gate, coupling, hold = f"a{stage}_pg", size["coupling"], size["hold"]
-    _pfet(devices, f"{a}_ML", inp["w"], inp["l"], size["load_nf"], vout, gate, group=f"a{stage}_in",
+    # the pull-up has a row of its own: in the input row its gate, which carries the drive, ran beside the
+    # virtual ground and made the mirror node of the input devices long
+    _pfet(devices, f"{a}_ML", inp["w"], size["load_l"], size["load_nf"], vout, gate, group=f"a{stage}_pull",
           about="class-AB pull-up, its gate coupled to the output stage drive")
     _capacitor(devices, f"{a}_CQ", n2, gate, coupling["side"], coupling["units"], f"a{stage}_cq",
                "couples the pull-up gate to the drive of the output nfet")
