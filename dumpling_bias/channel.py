@@ -5,7 +5,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import brentq
 
 from . import design_file, models, shaper, spec, tables
@@ -33,22 +32,16 @@ M2_PARALLEL = 8  # pieces of the M2 source resistor
 V_FOLD = 0.4  # fold node, M2 and its source resistor
 V_LOAD = 0.35  # V_SD of M5
 CASCODE_L, CASCODE_UNITS = 2.0, 4  # M3 and M4, fingers of their diodes; long for the CSA gain, wide for room
-M4_UNITS = 8  # M4 twice as wide as M3, for the CSA output's room under M4 at the hot corners
 TAU_F_US = 3.0
 MF_W, MF_L, MF_NF = 5.0, 2.0, 2  # W/L = 5
 N_ZERO = 3
 DV2, DV3 = 0.10, 0.15  # V, level shifts of A2 and A3
 A1_WINDOW = 0.020  # V, A1 virtual ground against V0
-GBW_MHZ = 100.0  # where each amplifier's compensation starts
-GBW_LEAST = 25.0  # MHz, under which the compensation gives up
-PHASE_MARGIN = 60.0  # deg, of each stage's loop at the design corner and its fastest feedback (highest code)
-WIRING_INNER_PF = 0.2  # pF on each amplifier's mirror node n1 and drive node n2 (0.11 to 0.24 pF in the
-# extraction of commit 42f98c0, whose input rows still held the pull-ups)
+GBW_MHZ = 100.0
 R_FEEDBACK = 200.0  # kOhm, R_f2 and R_f3
 K2 = 2.0
-G1 = 4.0  # N C_F / C_f1, where the swing plan starts
+G1 = 4.0  # N C_F / C_f1
 TRIM_BASE, TRIM_STEP = 0.52, 0.125  # tau scale of code 0 and of each step
-TRIM_CODES = 8  # peaking codes, trim[2:0]
 GAIN_STEP = 0.09  # R_in3 grows by this for each gain step
 GATE_FILTER_R, GATE_FILTER_HZ = 2e6, 8e3
 CASCODE_GATE_PF, CASCODE_FILTER_R = 10.0, 1e6
@@ -71,27 +64,12 @@ OUTPUT_L = 0.5
 DRAIN_FRACTION = 0.3  # drain junction and overlap of a device, of its C_gg
 MILLER_FRACTION = 0.25  # gate-drain overlap of the output device, of its C_gg  # strong inversion keeps the mirror's share of the offset small
 AMPLIFIERS = {  # input length and area, mirror and output length
-    1: {"l": 0.5, "area": 100.0, "mirror_l": 0.5, "mirror_drop": 0.10},
-    2: {"l": 0.35, "area": 150.0, "mirror_l": 0.5, "mirror_drop": 0.10},
-    3: {"l": 0.25, "area": 60.0, "mirror_l": 0.5, "mirror_drop": 0.10},
+    1: {"l": 0.5, "area": 100.0, "mirror_l": 2.0, "mirror_drop": 0.15},
+    2: {"l": 0.35, "area": 150.0, "mirror_l": 2.0, "mirror_drop": 0.15},
+    3: {"l": 0.25, "area": 60.0, "mirror_l": 2.0, "mirror_drop": 0.1},
 }
-AMP_OUTPUT = {1: 12e-6, 2: 12e-6, 3: 24e-6}  # A, output stage at rest
-COUPLING = 1.5  # coupling capacitor of the pull-up gate, of the pull-up's C_gg
-HOLD = {"w": 5.0, "l": 5.0, "nf": 2}  # off pfet that holds the pull-up gate
+AMP_OUTPUT = {1: 20e-6, 2: 20e-6, 3: 40e-6}  # A, output stage
 FINGER_W = 5.0
-WIRING_PF = 0.3  # each output net's wiring, before the layout gives it
-OUT_LOAD_PF = 1.0  # the benches' load on out
-
-# SWING PLAN
-SWING_MARGIN = 0.15  # V inside a node's range, for its rest and its extremes at full scale
-STRETCH = 1.25  # of full scale, the top of the inl_wide row, whose extremes stay inside the range
-N2_SWING = 0.3  # V, the move of the output nfet's gate at which an output stage must deliver its drive
-DRIVE_RATIO = 2.0  # of the load's peak current at STRETCH times full scale, in both directions
-PLAN_START = {"g1": G1, "k2": K2, "dv2": DV2, "cf_extra": 0}  # gain split and A2 level before the plan moves them
-PLAN_ATTEMPTS = 6
-G1_LEAST, K2_LEAST = 2.0, 1.0  # the stage gains under which the plan gives up
-OUT_RESERVE = 0.05  # V past the least shift of out, for the stage offsets (near 11 mV sigma) and extraction
-REST_SETTLED = 0.03  # V, the change of the output rests under which the pull-ups are not sized again
 
 
 def even(value, least=2):
@@ -254,19 +232,15 @@ def choose_m1(table, current, c_det, vdd, temp):
     return best[1], best[2]
 
 
-def size_amplifier(table, stage, level_vsg, current, vdd, out_rest=None):
-    """Input, mirror and output of one amplifier, the replica diode set for the level. The pull-up takes the
-    replica's gate voltage at the V_SD of the output's rest (out_rest, V at the design corner; without it, at the
-    replica's own V_SD), so that a short pull-up far from its replica still carries AMP_OUTPUT."""
+def size_amplifier(table, stage, level_vsg, current, vdd):
+    """Input, mirror and output of one amplifier, the replica diode set for the level."""
     plan = AMPLIFIERS[stage]
     l = plan["l"]
     nf_in = paired(plan["area"] / l / FINGER_W)
     diode_density = table.lookup("pfet_01v8", FINGER_W, l, level_vsg, level_vsg)["id_w"]
     diode_nf = paired(current / diode_density / FINGER_W)
-    unit = current / diode_nf  # A per finger of the replica and of the input pair
-    vsd_load = vdd - out_rest if out_rest is not None else level_vsg
-    load_unit = unit * table.lookup("pfet_01v8", FINGER_W, l, level_vsg, vsd_load)["id_w"] / diode_density
-    load_nf = even(AMP_OUTPUT[stage] / load_unit)
+    unit = current / diode_nf  # A per finger of the replica
+    load_nf = even(AMP_OUTPUT[stage] / unit)
     i_in = unit * nf_in
 
     mirror_l = plan["mirror_l"]
@@ -282,22 +256,12 @@ def size_amplifier(table, stage, level_vsg, current, vdd, out_rest=None):
     mirror = {"w": FINGER_W, "l": mirror_l, "nf": mirror_nf}
     if drop:
         mirror["source"] = resistor_for(table, drop / i_in / 1e3)
-    return {"input": {"w": FINGER_W, "l": l, "nf": nf_in}, "diode_nf": diode_nf, "load_nf": load_nf, "load_l": l,
-            "mirror": mirror, "output": {"w": FINGER_W, "l": OUTPUT_L, "nf": out_nf}, "hold": dict(HOLD)}
+    return {"input": {"w": FINGER_W, "l": l, "nf": nf_in}, "diode_nf": diode_nf, "load_nf": load_nf,
+            "mirror": mirror, "output": {"w": FINGER_W, "l": OUTPUT_L, "nf": out_nf}}
 
 
-def size_coupling(table, fit, amp, level_vsg, vdd):
-    """The capacitor that couples the pull-up gate to the drive of the output nfet, COUPLING of the pull-up's C_gg."""
-    inp = amp["input"]
-    c_gate = table.lookup("pfet_01v8", inp["w"], amp["load_l"], level_vsg, vdd / 2)["cgg_w"] * inp["w"] * amp["load_nf"] * 1e12
-    c_coupling = COUPLING * c_gate
-    units = max(1, math.ceil(c_coupling / mim(fit, 25.0)))
-    return {"side": side_for(fit, c_coupling / units), "units": units}
-
-
-def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, input_max=I_INPUT_MAX, plan=None):
-    """Every size of the channel at the design corner, with the gain split and the A2 level of the swing plan."""
-    plan = dict(PLAN_START, **(plan or {}))
+def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, input_max=I_INPUT_MAX):
+    """Every size of the channel at the design corner."""
     table = tables_by_corner[DESIGN_CORNER]
     corner = specification.corner(DESIGN_CORNER)
     vdd, here = corner.vdd, currents[DESIGN_CORNER]
@@ -354,50 +318,44 @@ def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, 
     swing = chars[SWING_CORNER]
     q_full = FULL_SCALE_V / GAIN_MV_FC  # pC
     unit_swing = mim(cap_fit(swing["caps_pf"]), CF_SIDE)
-    cf_units = max(1, math.ceil(q_full / CSA_STEP_MAX / unit_swing)) + plan["cf_extra"]
+    cf_units = max(1, math.ceil(q_full / CSA_STEP_MAX / unit_swing))
     m1_density = i_input / (FINGER_W * m1_nf)
     v0_nf = even(here["isnk_v0"] / m1_density / FINGER_W)
 
     # levels and amplifiers
     vsg1 = vgs_for(table, "pfet_01v8", FINGER_W, l1, vdd - V_FOLD, m1_density)
-    g1, k2_gain = plan["g1"], plan["k2"]
-    k3_gain = 17.0 / (g1 * k2_gain)  # G1 K2 K3 near 17 for the full-scale swing, until complete() sets R_in3
-    # A3's level follows s2's rest at DV2, so that the plan's larger dv2 raises s2 by (1 + K2) times the step and
-    # lowers out by K3 times that, where a larger A3 level would cost A3's replica its fingers
-    targets = {1: vsg1, 2: vsg1 - plan["dv2"], 3: vsg1 - (1 + k2_gain) * DV2 + DV3}
-    rests = plan.get("rests") or {}
-    amplifiers = {k: size_amplifier(table, k, targets[k], here[f"isnk_a{k}"], vdd, rests.get(k)) for k in (1, 2, 3)}
+    k2_gain, k3_gain = K2, 17.0 / (G1 * K2)  # G1 K2 K3 near 17 for the full-scale swing
+    targets = {1: vsg1, 2: vsg1 - DV2, 3: vsg1 - (1 + k2_gain) * DV2 + DV3}
+    amplifiers = {k: size_amplifier(table, k, targets[k], here[f"isnk_a{k}"], vdd) for k in (1, 2, 3)}
     level_filter = {"r": resistor_for(table, LEVEL_FILTER_R / 1e3),
                     "c": {"w": 5.0, "l": 5.0, "nf": even(1 / (2 * math.pi * LEVEL_FILTER_R * LEVEL_FILTER_HZ) * 1e12
                                                           / CAP_PER_FINGER)}}
-    for stage, amplifier in amplifiers.items():
+    for amplifier in amplifiers.values():
         amplifier["level_filter"] = level_filter
-        amplifier["coupling"] = size_coupling(table, fit, amplifier, targets[stage], vdd)
 
     size = {
         "csa": {"l1": l1, "m1_nf": m1_nf,
                 "m2": {"w": m2_w, "l": m2_l, "nf": 2 * k2, "diode_nf": 2},
                 "m3": {"w": FINGER_W, "l": CASCODE_L, "nf": CASCODE_UNITS * k5},
-                "m4": {"w": FINGER_W, "l": CASCODE_L, "nf": M4_UNITS * k5},
+                "m4": {"w": FINGER_W, "l": CASCODE_L, "nf": CASCODE_UNITS * k5},
                 "m5": {"w": FINGER_W, "l": 2.0, "nf": 2 * k5, "diode_nf": 2},
                 "gate_line": {"r": line_r, "c_n": {"w": 5.0, "l": 5.0, "nf": line_nf},
                               "c_p": {"w": 5.0, "l": 5.0, "nf": line_nf}},
                 "degeneration": degeneration,
-                "cascode_bias": {"m3d_nf": CASCODE_UNITS, "m4d_nf": M4_UNITS, "rn": rn, "rp": rp,
+                "cascode_bias": {"m3d_nf": CASCODE_UNITS, "m4d_nf": CASCODE_UNITS, "rn": rn, "rp": rp,
                                  "c_nf": even(CASCODE_GATE_PF / CAP_PER_FINGER),
                                  "filter": resistor_for(table, CASCODE_FILTER_R / 1e3)}},
         "pole_zero": {"w": MF_W, "l": MF_L, "mf_nf": MF_NF, "n": N_ZERO, "v0_nf": v0_nf, "cgf_nf": 4,
                       "cf_side": CF_SIDE, "cf_units": cf_units},
         "switch": (SWITCH["w"], SWITCH["l"], SWITCH["nf"]),
         "a1": amplifiers[1], "a2": amplifiers[2], "a3": amplifiers[3],
-        "gains": {"g1": g1, "k2": k2_gain, "k3": k3_gain},
-        "levels": {"dv2": plan["dv2"], "dv3": DV3},
+        "gains": {"k2": k2_gain, "k3": k3_gain},
     }
     return size, fit
 
 
 # OPERATING POINT
-def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest, fit):
+def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest):
     """Currents, small-signal values and noise of one amplifier at one corner."""
     inp, mirror, out = amp["input"], amp["mirror"], amp["output"]
     unit = level_current / amp["diode_nf"]
@@ -415,21 +373,16 @@ def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest, fit):
     n1 = vds_n + i_in * r_mirror
     vsg_in = vgs_for(table, "pfet_01v8", inp["w"], inp["l"], vdd - n1, i_in / (inp["nf"] * inp["w"]))
 
-    i_out = amp["load_nf"] * inp["w"] * point(table, "pfet_01v8", inp["w"], amp["load_l"], vsg, vdd - out_rest)["id_w"]
+    i_out = amp["load_nf"] * inp["w"] * point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vdd - out_rest)["id_w"]
     vgs_out = vgs_for(table, "nfet_01v8", out["w"], out["l"], out_rest, i_out / (out["nf"] * out["w"]))
 
     p_in = point(table, "pfet_01v8", inp["w"], inp["l"], vsg_in, vdd - n1)
     p_n = point(table, "nfet_01v8", mirror["w"], mirror["l"], vds_n, vds_n)
     loop_n = 1 + p_n["gm_w"] * mirror["w"] * mirror["nf"] * r_mirror
     p_o = point(table, "nfet_01v8", out["w"], out["l"], vgs_out, out_rest)
-    p_l = point(table, "pfet_01v8", inp["w"], amp["load_l"], vsg, vdd - out_rest)
+    p_l = point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vdd - out_rest)
     w_in, w_n, w_o, w_l = (inp["nf"] * inp["w"], mirror["nf"] * mirror["w"], out["nf"] * out["w"], amp["load_nf"] * inp["w"])
-    # The pull-up gate follows the drive of the output nfet through the coupling divider, from well under
-    # the noise band up, so the pull-up adds its own gm to the output stage.
-    c_pull_up = p_l["cgg_w"] * w_l * 1e12
-    c_coupling = mim(fit, amp["coupling"]["side"], amp["coupling"]["units"])
-    coupling = c_coupling / (c_coupling + c_pull_up)
-    gm_in, gm_o = p_in["gm_w"] * w_in, p_o["gm_w"] * w_o + coupling * p_l["gm_w"] * w_l
+    gm_in, gm_o = p_in["gm_w"] * w_in, p_o["gm_w"] * w_o
     first = gm_in / (p_in["gds_w"] * w_in + p_n["gds_w"] * w_n / loop_n)
     second = gm_o / (p_o["gds_w"] * w_o + p_l["gds_w"] * w_l + load_g_ms * 1e-3)
 
@@ -454,17 +407,10 @@ def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest, fit):
             "a0": first * second, "c_in_pf": p_in["cgg_w"] * w_in * 1e12, "noise": density,
             "power_a": level_current + 2 * i_in + i_out, "gm_mirror": p_n["gm_w"] * w_n / loop_n,
             "gm_id_diode": point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vsg)["gm_id"],
-            "c_miller_pf": MILLER_FRACTION * (p_o["cgg_w"] * w_o * 1e12 + coupling * c_pull_up),
-            "c_stage_pf": (p_o["cgg_w"] * w_o + 0.5 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in) * 1e12
-            + c_coupling * c_pull_up / (c_coupling + c_pull_up) + WIRING_INNER_PF,
-            "coupling": coupling, "c_coupling_pf": c_coupling, "c_pull_up_pf": c_pull_up,
-            "vsg_load": vsg, "vgs_out": vgs_out, "gm_pull_up": p_l["gm_w"] * w_l, "gm_pull_down": p_o["gm_w"] * w_o,
-            "vdsat_pull_up": 2 / p_l["gm_id"], "vdsat_pull_down": 2 / p_o["gm_id"],
-            "c_drain_pf": DRAIN_FRACTION * (p_o["cgg_w"] * w_o + p_l["cgg_w"] * w_l) * 1e12,
-            "pull_up_a": lambda vsg_load, vsd: w_l * point(table, "pfet_01v8", inp["w"], amp["load_l"], vsg_load, vsd)["id_w"],
-            "pull_down_a": lambda vgs, vds: w_o * point(table, "nfet_01v8", out["w"], out["l"], vgs, vds)["id_w"],
+            "c_miller_pf": MILLER_FRACTION * p_o["cgg_w"] * w_o * 1e12,
+            "c_stage_pf": (p_o["cgg_w"] * w_o + 0.5 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in) * 1e12,
             "mirror_mhz": p_n["gm_w"] * w_n / loop_n
-            / (2 * math.pi * (2 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in + WIRING_INNER_PF * 1e-12)) / 1e6}
+            / (2 * math.pi * (2 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in)) / 1e6}
 
 
 def operating_point(table, corner, cur, char, size):
@@ -526,7 +472,6 @@ def operating_point(table, corner, cur, char, size):
     g_up = p5["gds_w"] * m5["w"] * m5["nf"] * p4["gds_w"] / p4["gm_w"]
     gm1 = p1["gm_w"] * w1
     op.update(v0=v0, v_fold=v_fold, v_x5=v_x5, i_m1=i_m1, i_m2=i_m2, i_cascode=i_cas,
-              vdsat_m3=2 / p3["gm_id"], vdsat_m4=2 / p4["gm_id"],
               gm_m1=gm1, gm_m2=gm2, r_source_ohm=r_s, v_m2_source=i_m2 * r_s, r_out_kohm=1e-3 / (g_down + g_up),
               c_m1_pf=p1["cgg_w"] * w1 * 1e12)
 
@@ -590,14 +535,14 @@ def operating_point(table, corner, cur, char, size):
     k2 = r_f2 / r_in2
     levels = {}
     loads = {1: 1 / op["r1_kohm"][4] + 1 / r_in2, 2: 1 / r_f2 + 1 / op["r_in3_kohm"][1], 3: 1 / r_f3}
-    amp1 = amplifier_point(table, size["a1"], cur["isnk_a1"], vdd, loads[1], v0, fit)
-    amp2 = amplifier_point(table, size["a2"], cur["isnk_a2"], vdd, loads[2], v0 + 0.3, fit)
+    amp1 = amplifier_point(table, size["a1"], cur["isnk_a1"], vdd, loads[1], v0)
+    amp2 = amplifier_point(table, size["a2"], cur["isnk_a2"], vdd, loads[2], v0 + 0.3)
     rest2 = amp2["v_in"] + k2 * (amp2["v_in"] - amp1["v_in"])
-    amp2 = amplifier_point(table, size["a2"], cur["isnk_a2"], vdd, loads[2], rest2, fit)
-    amp3 = amplifier_point(table, size["a3"], cur["isnk_a3"], vdd, loads[3], 0.5, fit)
+    amp2 = amplifier_point(table, size["a2"], cur["isnk_a2"], vdd, loads[2], rest2)
+    amp3 = amplifier_point(table, size["a3"], cur["isnk_a3"], vdd, loads[3], 0.5)
     k3 = r_f3 / op["r_in3_kohm"][1]
     rest3 = amp3["v_in"] - k3 * (rest2 - amp3["v_in"])
-    amp3 = amplifier_point(table, size["a3"], cur["isnk_a3"], vdd, loads[3], max(rest3, 0.1), fit)
+    amp3 = amplifier_point(table, size["a3"], cur["isnk_a3"], vdd, loads[3], max(rest3, 0.1))
     op["amplifiers"] = {1: amp1, 2: amp2, 3: amp3}
     levels.update(csa_in=v0, csa_out=v0, vg1=amp1["v_in"], s1=amp1["v_in"], vg2=amp2["v_in"], s2=rest2,
                   vg3=amp3["v_in"], out=rest3, mf_gate=char["v_gate"])
@@ -616,52 +561,12 @@ def amplifier_model(op, size, stage):
     fit = op["fit"]
     cc = mim(fit, size[f"a{stage}"]["cc_side"], size[f"a{stage}"]["cc_units"])
     gbw = amp["gm_in"] / (2 * math.pi * (cc + amp["c_miller_pf"]) * 1e-12) / 1e6
-    load = {1: op["c_f1_pf"], 2: op["c_f2_pf"][4], 3: op["c_f3_pf"][4] + OUT_LOAD_PF}[stage] + WIRING_PF
+    load = {1: op["c_f1_pf"] + 0.3, 2: op["c_f2_pf"][4] + 0.3, 3: op["c_f3_pf"][4] + 1.0 + 0.3}[stage]
     inner = amp["c_stage_pf"]
     p2 = amp["gm_out"] * cc / (inner * load + cc * (inner + load)) * 1e12 / (2 * math.pi) / 1e6
-    # the reference gate is held, so the whole signal passes the mirror: a pole in the path, not a doublet
+    # half of the signal passes the mirror, a doublet at its pole and twice that
     mirror = 2 * math.pi * amp["mirror_mhz"] * 1e-3
-    return amplifier_gain(amp["a0"], gbw, p2) / (1 + S / mirror), gbw, p2
-
-
-def stage_networks(op, size, code, gain_code):
-    """Input admittance, feedback admittance and virtual-ground capacitance of each stage, in mS and pF."""
-    n = size["pole_zero"]["n"]
-    amps = op["amplifiers"]
-    return {1: (admittance(op["r_f_kohm"] / n, op["c1_pf"]), admittance(op["r1_kohm"][code], op["c_f1_pf"]),
-                amps[1]["c_in_pf"] + 0.1),
-            2: (admittance(op["r_in2_kohm"]), admittance(op["r_f2_kohm"], op["c_f2_pf"][code]), amps[2]["c_in_pf"] + 0.2),
-            3: (admittance(op["r_in3_kohm"][gain_code]), admittance(op["r_f3_kohm"], op["c_f3_pf"][code]),
-                amps[3]["c_in_pf"] + 0.2)}
-
-
-def loop_margin(gain, y_in, y_feedback, c_ground, f_low_mhz=0.01, f_high_mhz=3000.0, points=2000):
-    """Phase margin in degrees and crossover in MHz of an inverting stage's loop, the amplifier's gain times the
-    share of its output that the feedback returns to the virtual ground, its source held. A loop that never
-    falls to 1 in the range, or never rises above it, raises DesignError."""
-    f = np.geomspace(f_low_mhz, f_high_mhz, points)
-    s = 2j * math.pi * f * 1e-3  # rad/ns
-    loop = gain.at(s) * y_feedback.at(s) / (y_in.at(s) + y_feedback.at(s) + s * c_ground)
-    magnitude = np.abs(loop)
-    if not magnitude[0] > 1.0:
-        raise DesignError(f"a stage loop is under 1 at {f_low_mhz:g} MHz")
-    below = np.nonzero(magnitude <= 1.0)[0]
-    if below.size == 0:
-        raise DesignError(f"a stage loop stays over 1 up to {f_high_mhz:g} MHz")
-    k = below[0]
-    phase = np.unwrap(np.angle(loop))
-    # the loop of an inverting stage is positive at DC in this form, so the margin is 180 degrees plus its phase
-    crossing = np.interp(0.0, [-math.log(magnitude[k - 1]), -math.log(magnitude[k])], [phase[k - 1], phase[k]])
-    f_cross = math.exp(np.interp(0.0, [-math.log(magnitude[k - 1]), -math.log(magnitude[k])],
-                                 [math.log(f[k - 1]), math.log(f[k])]))
-    return 180.0 + math.degrees(crossing - phase[0]), f_cross
-
-
-def phase_margins(op, size, code=TRIM_CODES - 1, gain_code=0):
-    """Each stage's loop margin and crossover at one pair of codes: the highest peaking code has the largest
-    feedback capacitors, the fastest feedback."""
-    networks = stage_networks(op, size, code, gain_code)
-    return {stage: loop_margin(amplifier_model(op, size, stage)[0], *networks[stage]) for stage in (1, 2, 3)}
+    return amplifier_gain(amp["a0"], gbw, p2) * (1 + S / (2 * mirror)) / (1 + S / mirror), gbw, p2
 
 
 def chain(op, size, code, gain_code, c_det=C_DET):
@@ -671,213 +576,21 @@ def chain(op, size, code, gain_code, c_det=C_DET):
     y_zero = admittance(op["r_f_kohm"] / n, op["c1_pf"])
     csa = {"y_feedback": y_feedback, "c_input": c_det + op["c_m1_pf"] + 0.3, "gm": op["gm_m1"] * 1e3,
            "y_out": admittance(op["r_out_kohm"], 0.3), "y_zero": y_zero}
-    networks = stage_networks(op, size, code, gain_code)
-    stages = [Stage(*networks[k], amplifier_model(op, size, k)[0]) for k in (1, 2, 3)]
+    gains = {k: amplifier_model(op, size, k)[0] for k in (1, 2, 3)}
+    amps = op["amplifiers"]
+    stages = [
+        Stage(y_zero, admittance(op["r1_kohm"][code], op["c_f1_pf"]), amps[1]["c_in_pf"] + 0.1, gains[1]),
+        Stage(admittance(op["r_in2_kohm"]), admittance(op["r_f2_kohm"], op["c_f2_pf"][code]), amps[2]["c_in_pf"] + 0.2,
+              gains[2]),
+        Stage(admittance(op["r_in3_kohm"][gain_code]), admittance(op["r_f3_kohm"], op["c_f3_pf"][code]),
+              amps[3]["c_in_pf"] + 0.2, gains[3]),
+    ]
     return shaper.chain(csa, stages)
 
 
 def pulse(op, size, code, gain_code, c_det=C_DET):
     """Peaking time in ns and charge gain in mV/fC."""
     return shaper.peak(chain(op, size, code, gain_code, c_det)["input"])
-
-
-NODES = {"csa_out": 0, "s1": 1, "s2": 2, "out": 3}  # node on the signal path: the amplifier that drives it
-
-
-def node_ranges(op):
-    """(floor, ceiling) of each node on the signal path in V: the CSA output between the saturation of M3 and
-    of M4, a stage output between V_Dsat of its output nfet and vdd less V_Dsat of its pull-up, each V_Dsat
-    taken as 2 / (gm/ID) at rest."""
-    amps = op["amplifiers"]
-    ranges = {"csa_out": (op["v_fold"] + op["vdsat_m3"], op["v_x5"] - op["vdsat_m4"])}
-    for name, stage in NODES.items():
-        if stage:
-            ranges[name] = (amps[stage]["vdsat_pull_down"], op["vdd"] - amps[stage]["vdsat_pull_up"])
-    return ranges
-
-
-def swing(op, size, code, gain_code, gain_mv_fc, c_det=C_DET):
-    """Rest and extremes of each node at full scale and at STRETCH times it, from the chain model's response to a
-    charge step, with their margins to the node's range. A margin is the least distance to the floor or the
-    ceiling, negative outside; full scale is FULL_SCALE_V at the output at the corner's own gain."""
-    if not gain_mv_fc > 0:
-        raise DesignError(f"{op['corner']}: no positive gain ({gain_mv_fc}) to set full scale by")
-    model = chain(op, size, code, gain_code, c_det)
-    q_full = FULL_SCALE_V / gain_mv_fc  # pC, as gain_mv_fc is V/pC
-    ranges = node_ranges(op)
-    plan = {}
-    for name, transfer in model["nodes"].items():
-        floor, ceiling = ranges[name]
-        rest = op["levels"][name]
-        high, low = shaper.excursion(transfer)
-        direction = high if high >= -low else low
-
-        def margin(values):
-            return min(min(value - floor, ceiling - value) for value in values)
-
-        full = (rest + q_full * high, rest + q_full * low)
-        wide = (rest + STRETCH * q_full * high, rest + STRETCH * q_full * low)
-        plan[name] = {"rest": rest, "floor": floor, "ceiling": ceiling, "up_v": q_full * max(high, 0.0),
-                      "down_v": -q_full * min(low, 0.0), "full_scale": rest + q_full * direction,
-                      "wide": rest + STRETCH * q_full * direction, "margin_rest": margin([rest]),
-                      "margin_full_scale": margin(full), "margin_wide": margin(wide)}
-    return plan
-
-
-def swing_problems(plans):
-    """What each node lacks, per corner: plans is corner -> swing(). An empty list when every node has room."""
-    problems = []
-    for corner, plan in plans.items():
-        for name, node in plan.items():
-            for key, least, what in (("margin_rest", SWING_MARGIN, "rest"),
-                                     ("margin_full_scale", SWING_MARGIN, "extreme at full scale"),
-                                     ("margin_wide", 0.0, f"extreme at {STRETCH:g} times full scale")):
-                value = node.get(key, math.nan)
-                if not value >= least:
-                    missing = least - value if math.isfinite(value) else math.inf
-                    problems.append({"corner": corner, "node": name, "what": what, "missing_v": missing})
-    return problems
-
-
-def room_scale(nodes):
-    """The factor on a node's swing that puts every corner's extremes SWING_MARGIN inside its range at full scale
-    and inside it at STRETCH times full scale. nodes: corner -> one node of swing()."""
-    scale = math.inf
-    for node in nodes.values():
-        for excursion, room in ((node["up_v"], node["ceiling"] - node["rest"]), (node["down_v"], node["rest"] - node["floor"])):
-            if excursion > 0:
-                scale = min(scale, (room - SWING_MARGIN) / excursion, room / (STRETCH * excursion))
-    return scale
-
-
-def level_shift(nodes):
-    """How far to lower a node's rest at every corner so that its rest and extremes have room, OUT_RESERVE past
-    the least shift that does it where the corners leave that much (else in the middle of what they leave), and
-    what is missing when no shift fits: (shift in V, corner that binds, missing V). A negative shift raises."""
-    lowest, highest = {}, {}
-    for corner, node in nodes.items():
-        above = max(SWING_MARGIN + node["up_v"], STRETCH * node["up_v"])
-        below = max(SWING_MARGIN + node["down_v"], STRETCH * node["down_v"])
-        lowest[corner] = node["rest"] - (node["ceiling"] - above)  # the shift that this corner needs at least
-        highest[corner] = node["rest"] - (node["floor"] + below)  # and allows at most
-    need, allow = max(lowest, key=lowest.get), min(highest, key=highest.get)
-    if lowest[need] > highest[allow]:
-        return None, need, lowest[need] - highest[allow]
-    return min(lowest[need] + OUT_RESERVE, 0.5 * (lowest[need] + highest[allow])), need, 0.0
-
-
-def out_slope(history):
-    """How out's rest at the design corner moves with the A2 level shift (V per V), from the last two attempts
-    (dv2, rest) that differ in dv2 and move the rest down, or None where there are none."""
-    points = [point for point in history if point[0] != history[-1][0]] + history[-1:]
-    if len(points) < 2:
-        return None
-    (dv_a, rest_a), (dv_b, rest_b) = points[-2], points[-1]
-    slope = (rest_b - rest_a) / (dv_b - dv_a)
-    return slope if slope < 0 else None
-
-
-def replan(plan, plans, size, slope=None):
-    """The next gain split and A2 level for the nodes that lack room in plans (corner -> swing()), or None when
-    every node has room. A CSA output that lacks room gets a larger C_F, s1 a smaller G1, s2 a smaller K2 (R_in3
-    then gives stage 3 the gain back), and out a lower rest by a larger A2 level shift, which raises s2. A rest outside its margin
-    on the CSA output, s1 or s2, or a gain under its least, stops the plan. slope is how out's rest at the design
-    corner moves with the A2 level shift (V per V, negative); without it, -K3 (1 + K2)."""
-    problems = swing_problems(plans)
-    if not problems:
-        return None
-    lacking = {problem["node"] for problem in problems}
-    nodes = {name: {corner: plan_c[name] for corner, plan_c in plans.items()} for name in NODES}
-
-    def stop(name, corner, missing, what):
-        raise DesignError(f"the swing plan finds no room: {name} at {corner} lacks {missing:.3f} V {what}")
-
-    for problem in problems:
-        if problem["node"] != "out" and problem["what"] == "rest":
-            stop(problem["node"], problem["corner"], problem["missing_v"], "for its rest, which no gain moves")
-    new = dict(plan)
-    scales = {name: min(1.0, room_scale(nodes[name])) for name in ("csa_out", "s1", "s2")}
-    done = 1.0
-    if "csa_out" in lacking:
-        units = size["pole_zero"]["cf_units"]
-        new["cf_extra"] = plan["cf_extra"] + math.ceil(units / (0.97 * scales["csa_out"])) - units
-        done = 0.97 * scales["csa_out"]
-    if "s1" in lacking and scales["s1"] < done:
-        new["g1"] = plan["g1"] * 0.97 * scales["s1"] / done
-        done = 0.97 * scales["s1"]
-    if "s2" in lacking and scales["s2"] < done:
-        new["k2"] = plan["k2"] * 0.97 * scales["s2"] / done
-    for name, key, least in (("s1", "g1", G1_LEAST), ("s2", "k2", K2_LEAST)):
-        if new[key] < least:
-            worst = min(plans, key=lambda corner: plans[corner][name]["margin_full_scale"])
-            stop(name, worst, SWING_MARGIN - plans[worst][name]["margin_full_scale"],
-                 f"at full scale, and its gain would fall under {least:g}")
-    if "out" in lacking:
-        shift, corner, missing = level_shift(nodes["out"])
-        if shift is None:
-            stop("out", corner, missing, "over the spread of its rest, which no level shift of A3 fits")
-        new["dv2"] = plan["dv2"] - shift / (slope if slope is not None else nominal_slope(size))
-    if new == plan:
-        worst = max(problems, key=lambda problem: problem["missing_v"])
-        stop(worst["node"], worst["corner"], worst["missing_v"], f"for its {worst['what']}")
-    return new
-
-
-def nominal_slope(size):
-    """How out's rest moves with the A2 level shift (V per V) where no attempt has measured it: -K3 (1 + K2)."""
-    return -size["gains"]["k3"] * (1 + size["gains"]["k2"])
-
-
-def output_rests(plan, dv2_step, size, slope=None):
-    """Rest of each amplifier's output at the design corner, as the next attempt will find it: plan is that
-    corner's swing(), and a larger A2 level shift by dv2_step raises s2 by (1 + K2) times it and moves out by
-    slope times it."""
-    rests = {stage: plan[name]["rest"] for name, stage in NODES.items() if stage}
-    rests[2] += (1 + size["gains"]["k2"]) * dv2_step
-    rests[3] += (slope if slope is not None else nominal_slope(size)) * dv2_step
-    return rests
-
-
-def settled(old, new, tolerance=REST_SETTLED):
-    """Whether the rests that sized the pull-ups lie within tolerance (V) of the rests found."""
-    return old is not None and set(old) == set(new) and all(abs(old[key] - new[key]) <= tolerance for key in new)
-
-
-def drive(op, size, code, gain_code, gain_mv_fc, plan, c_det=C_DET):
-    """Peak load current of each output stage at STRETCH times full scale, in both directions, and the current
-    that the stage delivers when its output nfet's gate moves by N2_SWING, with the pull-up gate following by the
-    coupling divider. The load is the feedback network and the next stage's input resistor to their virtual
-    grounds, taken as held, and on the node the feedback capacitor, Cc, both drains, WIRING_PF and on out the
-    benches' OUT_LOAD_PF."""
-    model = chain(op, size, code, gain_code, c_det)
-    q_wide = STRETCH * FULL_SCALE_V / gain_mv_fc
-    amps, fit = op["amplifiers"], op["fit"]
-    loads = {1: (op["r1_kohm"][code], op["c_f1_pf"], op["r_in2_kohm"]),
-             2: (op["r_f2_kohm"], op["c_f2_pf"][code], op["r_in3_kohm"][gain_code]),
-             3: (op["r_f3_kohm"], op["c_f3_pf"][code], None)}
-    result = {}
-    for name, stage in NODES.items():
-        if not stage:
-            continue
-        amp = amps[stage]
-        r_f, c_f, r_next = loads[stage]
-        cc = mim(fit, size[f"a{stage}"]["cc_side"], size[f"a{stage}"]["cc_units"])
-        c_node = c_f + cc + amp["c_drain_pf"] + WIRING_PF + (OUT_LOAD_PF if stage == 3 else 0.0)
-        g_node = 1 / r_f + (1 / r_next if r_next else 0.0)
-        times, response = shaper.impulse(model["nodes"][name], 2000.0, 20001)
-        v = q_wide * response
-        current = c_node * np.gradient(v, times) + g_node * v  # mA out of the stage
-        node = plan[name]
-        k = amp["coupling"]
-        source = (amp["pull_up_a"](amp["vsg_load"] + k * N2_SWING, op["vdd"] - max(node["wide"], node["rest"]))
-                  - amp["pull_down_a"](amp["vgs_out"] - N2_SWING, max(node["wide"], node["rest"])))
-        sink = (amp["pull_down_a"](amp["vgs_out"] + N2_SWING, min(node["wide"], node["rest"]))
-                - amp["pull_up_a"](amp["vsg_load"] - k * N2_SWING, op["vdd"] - min(node["wide"], node["rest"])))
-        peak_source, peak_sink = max(float(np.max(current)), 0.0) * 1e-3, max(-float(np.min(current)), 0.0) * 1e-3
-        result[f"a{stage}"] = {"node": name, "c_node_pf": c_node, "peak_source_a": peak_source, "peak_sink_a": peak_sink,
-                               "source_a": source, "sink_a": sink,
-                               "ratio_source": source / max(peak_source, 1e-9), "ratio_sink": sink / max(peak_sink, 1e-9)}
-    return result
 
 
 def noise_sources(op, size, model):
@@ -961,15 +674,15 @@ def enc(op, size, code, gain_code, c_det=C_DET):
 
 
 # SHAPER
-def shaper_size(table, fit, cf_units, tau_ns, r_in3_kohm, g1=G1, k2=K2):
-    cf1_side = side_for(fit, N_ZERO * mim(fit, CF_SIDE, cf_units) / g1 / cf_units)
+def shaper_size(table, fit, cf_units, tau_ns, r_in3_kohm):
+    cf1_side = side_for(fit, N_ZERO * mim(fit, CF_SIDE, cf_units) / G1 / cf_units)
     c_f1 = mim(fit, cf1_side, cf_units)
     r_f2 = r_f3 = R_FEEDBACK
     cf_base = TRIM_BASE * tau_ns / r_f2
     return {
         "r1": {"base": resistor_for(table, TRIM_BASE * tau_ns / c_f1), "step": resistor_for(table, TRIM_STEP * tau_ns / c_f1)},
         "cf1_units": cf_units, "cf1_side": cf1_side,
-        "r_in2": resistor_for(table, R_FEEDBACK / k2),
+        "r_in2": resistor_for(table, R_FEEDBACK / K2),
         "r_f2": resistor_for(table, r_f2),
         "cf2": {"units": 2, "side": side_for(fit, cf_base / 2), "step_side": side_for(fit, TRIM_STEP * tau_ns / r_f2)},
         "r_in3": {"base": resistor_for(table, r_in3_kohm), "step": resistor_for(table, GAIN_STEP * r_in3_kohm)},
@@ -979,23 +692,13 @@ def shaper_size(table, fit, cf_units, tau_ns, r_in3_kohm, g1=G1, k2=K2):
 
 
 def compensate(table, fit, size, op):
-    """Miller capacitor and the nulling resistor at 1/gm of the output stage. Each amplifier starts at GBW_MHZ and
-    gives up bandwidth in steps of 10 % until its stage's loop keeps PHASE_MARGIN at the highest peaking code."""
+    """Miller capacitor for GBW_MHZ and the nulling resistor at 1/gm of the output stage."""
     for stage in (1, 2, 3):
         amp = op["amplifiers"][stage]
-        gbw = GBW_MHZ
-        while True:
-            cc = amp["gm_in"] / (2 * math.pi * gbw * 1e6) * 1e12 - amp["c_miller_pf"]
-            units = max(1, math.ceil(cc / mim(fit, 25.0)))
-            size[f"a{stage}"].update(cc_side=side_for(fit, cc / units), cc_units=units,
-                                     rz=resistor_for(table, 1.0 / amp["gm_out"] / 1e3))
-            margin, _ = phase_margins(op, size)[stage]
-            if margin >= PHASE_MARGIN:
-                break
-            gbw *= 0.9
-            if gbw < GBW_LEAST:
-                raise DesignError(f"A{stage} keeps only {margin:.0f} degrees of phase margin at {gbw / 0.9:.0f} MHz, "
-                                  f"under the {PHASE_MARGIN:g} that the shaper needs")
+        cc = amp["gm_in"] / (2 * math.pi * GBW_MHZ * 1e6) * 1e12 - amp["c_miller_pf"]
+        units = max(1, math.ceil(cc / mim(fit, 25.0)))
+        size[f"a{stage}"].update(cc_side=side_for(fit, cc / units), cc_units=units,
+                                 rz=resistor_for(table, 1.0 / amp["gm_out"] / 1e3))
 
 
 def complete(tables_by_corner, currents, chars, specification, size, fit, c_det=C_DET):
@@ -1008,14 +711,13 @@ def complete(tables_by_corner, currents, chars, specification, size, fit, c_det=
         size[f"a{stage}"].update(cc_side=10.0, cc_units=1, rz={"l": 5.0, "segments": 1})
 
     tau, r_in3 = PEAKING_NS / 2.1, R_FEEDBACK / size["gains"]["k3"]
-    gains = (size["gains"]["g1"], size["gains"]["k2"])
     for _ in range(3):
-        size["shaper"] = shaper_size(table, fit, cf_units, tau, r_in3, *gains)
+        size["shaper"] = shaper_size(table, fit, cf_units, tau, r_in3)
         op = operating_point(table, corner, here, char, size)
         compensate(table, fit, size, op)
 
         def mid_peaking(value):
-            size["shaper"] = shaper_size(table, fit, cf_units, value, r_in3, *gains)
+            size["shaper"] = shaper_size(table, fit, cf_units, value, r_in3)
             point_op = operating_point(table, corner, here, char, size)
             return 0.5 * (pulse(point_op, size, 3, 1, c_det)[0] + pulse(point_op, size, 4, 2, c_det)[0]) - PEAKING_NS
 
@@ -1023,13 +725,12 @@ def complete(tables_by_corner, currents, chars, specification, size, fit, c_det=
             tau = brentq(mid_peaking, 20.0, 100.0, xtol=0.02)
         except ValueError:
             raise DesignError(f"no shaper time constant between 20 and 100 ns peaks at {PEAKING_NS:g} ns") from None
-        size["shaper"] = shaper_size(table, fit, cf_units, tau, r_in3, *gains)
+        size["shaper"] = shaper_size(table, fit, cf_units, tau, r_in3)
         op = operating_point(table, corner, here, char, size)
         gain = 0.5 * (pulse(op, size, 3, 1, c_det)[1] + pulse(op, size, 4, 2, c_det)[1])
         r_in3 *= gain / GAIN_MV_FC
-    size["shaper"] = shaper_size(table, fit, cf_units, tau, r_in3, *gains)
+    size["shaper"] = shaper_size(table, fit, cf_units, tau, r_in3)
     size["shaper"]["tau_ns"] = round(tau, 3)
-    size["gains"]["k3"] = R_FEEDBACK / r_in3
     return size
 
 
@@ -1081,15 +782,9 @@ def baseline_sigma(op, size, mismatch_sigma):
     return math.sqrt(sum(value ** 2 for value in lines.values())), lines
 
 
-def codes(op, op_twin, size, c_det=C_DET):
-    """The peaking code, searched at the 27 C twin as the benches do, and the gain code."""
+def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
     trim = search(lambda code: pulse(op_twin, size, code, 1, c_det)[0], 3, PEAKING_NS, True)
     gain_code = search(lambda code: pulse(op, size, trim, code, c_det)[1], 2, GAIN_MV_FC, False)
-    return trim, gain_code
-
-
-def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
-    trim, gain_code = codes(op, op_twin, size, c_det)
     peaking = [pulse(op, size, code, gain_code, c_det)[0] for code in range(8)]
     gains = [pulse(op, size, trim, code, c_det)[1] for code in range(4)]
     encs = [enc(op, size, code, gain_code, c_det)[0] for code in range(8)]
@@ -1098,18 +793,13 @@ def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
     sigma, sigma_lines = baseline_sigma(op, size, branch_sigma)
     sigma_gain0, _ = baseline_sigma(dict(op, gain_code=0), size, branch_sigma)
     amps = op["amplifiers"]
-    plan = swing(op, size, trim, gain_code, gains[gain_code], c_det)
-    drives = drive(op, size, trim, gain_code, gains[gain_code], plan, c_det)
     devices = {"M1": {"gm_s": op["gm_m1"], "id_a": op["i_m1"]}, "M2": {"gm_s": op["gm_m2"], "id_a": op["i_m2"]}}
     for stage in (1, 2, 3):
         devices[f"A{stage}_MIN"] = {"gm_s": amps[stage]["gm_in"], "id_a": amps[stage]["i_in"]}
     loop = {}
-    margins = phase_margins(op, size)
     for stage in (1, 2, 3):
         _, gbw, p2 = amplifier_model(op, size, stage)
-        loop[f"a{stage}"] = {"a0_db": 20 * math.log10(amps[stage]["a0"]), "gbw_mhz": gbw, "p2_mhz": p2,
-                             "mirror_mhz": amps[stage]["mirror_mhz"], "phase_margin_deg": margins[stage][0],
-                             "crossover_mhz": margins[stage][1]}
+        loop[f"a{stage}"] = {"a0_db": 20 * math.log10(amps[stage]["a0"]), "gbw_mhz": gbw, "p2_mhz": p2}
     return {
         "trim": trim, "gtrim": gain_code,
         "peaking_ns": peaking[trim], "gain_mv_fc": gains[gain_code], "enc_e": total,
@@ -1119,7 +809,7 @@ def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
         "csa_gain_db": 20 * math.log10(op["gm_m1"] * 1e3 * op["r_out_kohm"]),
         "peaking_ns_by_code": peaking, "enc_e_by_code": encs, "gain_mv_fc_by_code": gains,
         "levels": op["levels"], "device": devices, "enc_source": lines, "baseline_source_mv": sigma_lines,
-        "amplifier": loop, "swing": plan, "drive": drives,
+        "amplifier": loop,
     }
 
 
@@ -1136,33 +826,21 @@ def predict(tables_by_corner, currents, chars, specification, size, branch_sigma
 
 
 def check_levels(predictions, specification):
-    """The levels that the swing plan does not hold at every corner: A1's virtual ground at V0 and the MF gate
-    under VDD. The rests and swings of the signal path are the swing plan's (swing_problems)."""
+    """Room at every corner: the limits that the tool holds itself to before anything is written."""
     problems = []
     for name, prediction in predictions.items():
+        levels = prediction["levels"]
+        vdd = specification.corner(name).vdd
         if abs(prediction["v_a1"] - prediction["v0"]) > A1_WINDOW:
             problems.append(f"{name}: A1 rests {1e3 * (prediction['v_a1'] - prediction['v0']):+.1f} mV from V0")
+        if levels["csa_in"] - CSA_STEP_MAX < V_FOLD + 0.1:
+            problems.append(f"{name}: the CSA output at full scale ({levels['csa_in'] - CSA_STEP_MAX:.3f} V) meets the fold node")
+        if levels["out"] < 0.15 or levels["out"] + FULL_SCALE_V > vdd - 0.15:
+            problems.append(f"{name}: the baseline at {levels['out']:.3f} V leaves no room for {FULL_SCALE_V:g} V")
         if prediction["mf_gate_margin_v"] < 0.25:
             problems.append(f"{name}: the MF gate is {prediction['mf_gate_margin_v']:.3f} V under VDD")
     if problems:
         raise DesignError("levels leave no room: " + "; ".join(problems))
-
-
-def check_drive(predictions, corner=SWING_CORNER):
-    """Each output stage delivers, in both directions at the slowest corner, DRIVE_RATIO times the peak current
-    of its load at STRETCH times full scale."""
-    if corner not in predictions or "drive" not in predictions[corner]:
-        raise DesignError(f"no drive prediction at {corner}")
-    problems = []
-    for amp, figures in predictions[corner]["drive"].items():
-        for sense in ("source", "sink"):
-            ratio = figures[f"ratio_{sense}"]
-            if not ratio >= DRIVE_RATIO:
-                problems.append(f"{amp} can {sense} {1e6 * figures[f'{sense}_a']:.1f} uA, {ratio:.2f} times the "
-                                f"peak of its load ({1e6 * figures[f'peak_{sense}_a']:.1f} uA)")
-    if problems:
-        raise DesignError(f"output stages too weak at {corner}, where {DRIVE_RATIO:g} times is needed: "
-                          + "; ".join(problems))
 
 
 def c_det_from(specification, given=None):
@@ -1189,10 +867,6 @@ def document(size, predictions, c_det, spec_path):
                     "gbw_mhz": GBW_MHZ, "tau_ns": size["shaper"]["tau_ns"], "n_zero": size["pole_zero"]["n"]},
         "instance": [{"name": "bias", "cell": "bias_gen", "nets": [BIAS_NETS[port] for port in BIAS_PORTS],
                       "about": "bias generator"}],
-        "swing_plan": {"g1": size["gains"]["g1"], "k2": size["gains"]["k2"], "k3": size["gains"]["k3"],
-                       "dv2_v": size["levels"]["dv2"], "dv3_v": size["levels"]["dv3"],
-                       "cf_units": size["pole_zero"]["cf_units"], "margin_v": SWING_MARGIN, "stretch": STRETCH,
-                       "drive_ratio": DRIVE_RATIO, "drive_corner": SWING_CORNER},
         "layout": LAYOUT,
         "device": [],
         "prediction": {},
@@ -1237,40 +911,11 @@ def sized(specification, table_root="build/tables", bias_design=BIAS_DESIGN, c_d
     with ThreadPoolExecutor(max_workers=tables.jobs_from(jobs)) as pool:
         chars = dict(pool.map(characterise_one, specification.corners))
 
-    # the swing plan moves the gain split and the A2 level until every node has room at every corner
-    # and the pull-ups are sized at the rests that the last attempt found
-    plan, history = dict(PLAN_START), []
-    for _ in range(PLAN_ATTEMPTS):
-        size = within_power(tables_by_corner, currents, chars, specification, c_det, plan)
-        plans = swing_plans(tables_by_corner, currents, chars, specification, size, c_det)
-        history.append((plan["dv2"], plans[DESIGN_CORNER]["out"]["rest"]))
-        new = replan(plan, plans, size, out_slope(history))
-        rests = output_rests(plans[DESIGN_CORNER], (new or plan)["dv2"] - plan["dv2"], size, out_slope(history))
-        if new is None and settled(plan.get("rests"), rests):
-            break
-        plan = dict(new or plan, rests=rests)
-    else:
-        problems = swing_problems(swing_plans(tables_by_corner, currents, chars, specification, size, c_det))
-        if not problems:
-            raise DesignError(f"the swing plan's rests do not settle within {REST_SETTLED * 1e3:g} mV after "
-                              f"{PLAN_ATTEMPTS} attempts")
-        worst = max(problems, key=lambda problem: problem["missing_v"])
-        raise DesignError(f"the swing plan finds no room after {PLAN_ATTEMPTS} attempts: {worst['node']} at "
-                          f"{worst['corner']} lacks {worst['missing_v']:.3f} V for its {worst['what']}")
-    branch_sigma = bias_branch_sigma(bias_design)
-    predictions = predict(tables_by_corner, currents, chars, specification, size, branch_sigma, c_det, jobs)
-    check_levels(predictions, specification)
-    check_drive(predictions)
-    return document(size, predictions, c_det, specification.path)
-
-
-def within_power(tables_by_corner, currents, chars, specification, c_det, plan):
-    """The sizes for a gain split and A2 level, the input current giving way until the hottest corner sits
-    inside the power margin."""
+    # the input current gives way until the hottest corner sits inside the power margin
     limit = POWER_MARGIN * specification.row("power")["max"]
     input_max = I_INPUT_MAX
     for _ in range(4):
-        size, fit = choose_sizes(tables_by_corner, currents, chars, specification, c_det, input_max, plan)
+        size, fit = choose_sizes(tables_by_corner, currents, chars, specification, c_det, input_max)
         size = complete(tables_by_corner, currents, chars, specification, size, fit, c_det)
         power = max(operating_point(tables_by_corner[corner.name], corner, currents[corner.name], chars[corner.name],
                                     size)["power_mw"] / corner.vdd for corner in specification.corners)
@@ -1280,19 +925,10 @@ def within_power(tables_by_corner, currents, chars, specification, c_det, plan):
                                                            / currents[DESIGN_CORNER]["i_ref"]) + 5e-6
         if input_max <= 0:
             raise DesignError(f"the power limit of {specification.row('power')['max']:g} mW leaves no input current")
-    return size
-
-
-def swing_plans(tables_by_corner, currents, chars, specification, size, c_det=C_DET):
-    """corner -> swing() at the codes that the benches find there."""
-    ops = {corner.name: operating_point(tables_by_corner[corner.name], corner, currents[corner.name],
-                                        chars[corner.name], size) for corner in specification.corners}
-    plans = {}
-    for corner in specification.corners:
-        op = ops[corner.name]
-        trim, gain_code = codes(op, ops[twin(specification, corner).name], size, c_det)
-        plans[corner.name] = swing(op, size, trim, gain_code, pulse(op, size, trim, gain_code, c_det)[1], c_det)
-    return plans
+    branch_sigma = bias_branch_sigma(bias_design)
+    predictions = predict(tables_by_corner, currents, chars, specification, size, branch_sigma, c_det, jobs)
+    check_levels(predictions, specification)
+    return document(size, predictions, c_det, specification.path)
 
 
 def bias_branch_sigma(path=BIAS_DESIGN):

@@ -12,13 +12,6 @@ from .netlist import MOS_TYPES, read_design
 TOLERANCE = 0.15  # of the ngspice value
 LEVEL_LIMIT = 0.020  # V, A1 virtual ground against the CSA input
 LEVEL = "a1_level"
-SWING_TOLERANCE = 0.10  # of the ngspice rise
-SWING = "s1_swing"
-SWING_CORNER = "tt"
-SWING_NODE = "s1"
-FULL_SCALE_V = 0.8  # at the output
-T_INJECT = 100e-9  # s
-T_STOP = 2e-6  # s
 DESIGN = Path("design/pad_channel.toml")
 NETLIST = Path("cells/pad_channel.spice")
 BIAS_NETLIST = Path("cells/bias_gen.spice")
@@ -39,7 +32,7 @@ def item(device, quantity):
 
 
 def limit(name):
-    return {LEVEL: LEVEL_LIMIT, SWING: SWING_TOLERANCE}.get(name, TOLERANCE)
+    return LEVEL_LIMIT if name == LEVEL else TOLERANCE
 
 
 def share(errors, name):
@@ -81,13 +74,6 @@ def predicted(design, corner_name):
             if not isinstance(series, list) or len(series) != TRIM_CODES:
                 raise DesignError(f"{where}.{key} must list {TRIM_CODES} values, one per trim code")
             values[key] = [_positive(value, f"{where}.{key}[{index}]") for index, value in enumerate(series)]
-
-        # swing plan
-        if corner_name == SWING_CORNER:
-            node = prediction["swing"][SWING_NODE]
-            values["gain_mv_fc"] = _positive(prediction["gain_mv_fc"], f"{where}.gain_mv_fc")
-            values["s1_rest"] = _positive(node["rest"], f"{where}.swing.{SWING_NODE}.rest")
-            values["s1_up_v"] = _positive(node["up_v"], f"{where}.swing.{SWING_NODE}.up_v")
     except KeyError as error:
         raise DesignError(f"design file has no complete prediction for {corner_name} (no {error})") from None
     except TypeError as error:
@@ -124,19 +110,14 @@ def includes(netlists):
     return lines
 
 
-def channel(prediction):
-    """Supply, code pins at the predicted codes, the channel and its loads."""
+def operating_deck(corner, design, prediction, netlists=(BIAS_NETLIST, NETLIST)):
     bits = {f"trim{bit}": (prediction["trim"] >> bit) & 1 for bit in range(3)}
     bits.update({f"gtrim{bit}": (prediction["gtrim"] >> bit) & 1 for bit in range(2)})
-    lines = ["Vdd vdd 0 dc {vdd}", "Vss vss 0 0"]
-    lines += [f"V{pin} {pin} 0 dc {'{vdd}' if value else 0}" for pin, value in sorted(bits.items())]
-    return lines + ["Xdut in out trim2 trim1 trim0 gtrim1 gtrim0 vdd vss pad_channel", f"Cdet in 0 {C_DET}",
-                    f"Cout out 0 {C_OUT}"]
-
-
-def operating_deck(corner, design, prediction, netlists=(BIAS_NETLIST, NETLIST)):
     lines = [f"pad_channel operating point at {corner.name}", models.header(corner).rstrip(), *includes(netlists), "",
-             *channel(prediction), "", ".control", "op"]
+             "Vdd vdd 0 dc {vdd}", "Vss vss 0 0"]
+    lines += [f"V{pin} {pin} 0 dc {'{vdd}' if value else 0}" for pin, value in sorted(bits.items())]
+    lines += ["Xdut in out trim2 trim1 trim0 gtrim1 gtrim0 vdd vss pad_channel", f"Cdet in 0 {C_DET}", f"Cout out 0 {C_OUT}",
+              "", ".control", "op"]
 
     # sums over fingers
     names = []
@@ -150,28 +131,6 @@ def operating_deck(corner, design, prediction, netlists=(BIAS_NETLIST, NETLIST))
     lines += ["let v_in = v(in)", "let v_vg1 = v(xdut.vg1)", "print " + " ".join(names + ["v_in", "v_vg1"]),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def full_scale_charge(prediction):
-    """Charge in C that brings the output FULL_SCALE_V up at the predicted gain."""
-    gain = _positive(prediction.get("gain_mv_fc"), "predicted gain_mv_fc")
-    return FULL_SCALE_V / gain * 1e-12  # mV/fC is V/pC
-
-
-def swing_deck(corner, prediction, netlists=(BIAS_NETLIST, NETLIST)):
-    """Full-scale charge into the input as a 1 ns current pulse, and s1 at rest and at its highest."""
-    lines = [f"pad_channel {SWING_NODE} swing at {corner.name}", models.header(corner).rstrip(), *includes(netlists),
-             "", *channel(prediction), f".param charge = {full_scale_charge(prediction):.6g}",
-             f"Iin 0 in dc 0 pulse(0 {{charge / 1n}} {T_INJECT:g} 0.1n 0.1n 0.9n 1)",
-             "", ".control", f"tran 1n {T_STOP:g} 0 1n", f"let node_v = v(xdut.{SWING_NODE})",
-             f"let before = (time ge {T_INJECT - 20e-9:g}) * (time lt {T_INJECT:g})",
-             "let s1_rest = mean(node_v * before) / mean(before)", "let s1_max = vecmax(node_v)",
-             "print " + " ".join(swing_names()), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def swing_names():
-    return ["s1_rest", "s1_max"]
 
 
 def device_items():
@@ -222,11 +181,6 @@ def simulate(corner, design, prediction, folder, netlists=(BIAS_NETLIST, NETLIST
     # transient too, so one run serves both and halves the time of the check.
     text = tables.run(bench_deck(corner, benches["noise"], netlists), folder / "noise", "noise")
     values.update(parse(text, PULSE_FIGURES + ("enc_e",)))
-
-    # full-scale swing
-    if corner.name == SWING_CORNER:
-        text = tables.run(swing_deck(corner, prediction, netlists), folder / "swing", "swing")
-        values.update(parse(text, swing_names()))
     return values
 
 
@@ -240,12 +194,10 @@ def _simulated(simulation, name):
     return float(value)
 
 
-def compare(prediction, simulation, tolerance=TOLERANCE, level_limit=LEVEL_LIMIT, swing=False,
-            swing_tolerance=SWING_TOLERANCE):
+def compare(prediction, simulation, tolerance=TOLERANCE, level_limit=LEVEL_LIMIT):
     """Model error of every figure against ngspice, the worst one, and whether all lie within their limits.
 
-    The error of a figure is (predicted - ngspice) / ngspice. The A1 level is v(vg1) - v(in) in volts. With swing,
-    the rise of s1 from rest at full scale is judged too.
+    The error of a figure is (predicted - ngspice) / ngspice. The A1 level is v(vg1) - v(in) in volts.
     """
     trim = code(_simulated(simulation, "trim"), TRIM_CODES, "simulated trim")
     try:
@@ -264,17 +216,7 @@ def compare(prediction, simulation, tolerance=TOLERANCE, level_limit=LEVEL_LIMIT
         errors[name] = (value - measured) / measured
     errors[LEVEL] = _simulated(simulation, "v_vg1") - _simulated(simulation, "v_in")
 
-    # full-scale swing
-    if swing:
-        if "s1_up_v" not in prediction:
-            raise DesignError(f"prediction has no {SWING_NODE} swing (up_v)")
-        expected_rise = _positive(prediction["s1_up_v"], f"prediction of {SWING_NODE} up_v")
-        rise = _simulated(simulation, "s1_max") - _simulated(simulation, "s1_rest")
-        if rise <= 0:
-            raise DesignError(f"simulated {SWING_NODE} did not rise from rest at full scale ({rise:+.4g} V)")
-        errors[SWING] = (expected_rise - rise) / rise
-
-    bounds = {name: {LEVEL: level_limit, SWING: swing_tolerance}.get(name, tolerance) for name in errors}
+    bounds = {name: (level_limit if name == LEVEL else tolerance) for name in errors}
     worst = max(errors, key=lambda name: abs(errors[name]) / bounds[name])
     return errors, worst, all(abs(errors[name]) <= bounds[name] for name in errors)
 
@@ -305,7 +247,7 @@ def check(specification, design_path=DESIGN, netlist=NETLIST, bias_netlist=BIAS_
     def one(corner):
         prediction = predictions[corner.name]
         simulation = run(corner, design, prediction, folder, (bias_netlist, netlist), benches)
-        errors, worst, passed = compare(prediction, simulation, swing=corner.name == SWING_CORNER)
+        errors, worst, passed = compare(prediction, simulation)
         return corner.name, dict(prediction=prediction, simulation=simulation, errors=errors, worst=worst, passed=passed)
 
     with ThreadPoolExecutor(max_workers=tables.jobs_from(jobs)) as pool:
@@ -323,20 +265,17 @@ def _figure(values, name, form):
 
 
 def report(results):
-    names = list(dict.fromkeys(name for result in results.values() for name in result["errors"]))
+    names = list(next(iter(results.values()))["errors"])
     width = max(9, *(len(name) for name in names)) + 1
     lines = [f"model error (predicted - ngspice) / ngspice, limit +-{100 * TOLERANCE:.0f} %",
              f"{LEVEL} v(vg1) - v(in), limit +-{1000 * LEVEL_LIMIT:.0f} mV",
-             f"{SWING} rise of {SWING_NODE} from rest at full scale, at {SWING_CORNER} only, "
-             f"limit +-{100 * SWING_TOLERANCE:.0f} %",
              "trim and gtrim as the bench chose / as predicted", "",
              "corner     trim  gtrim" + "".join(f"{name:>{width}}" for name in names) + "   worst"]
     for corner, result in results.items():
         simulation, prediction = result["simulation"], result["prediction"]
         codes = (f"{_figure(simulation, 'trim', '.0f')}/{prediction['trim']}".rjust(6)
                  + f"{_figure(simulation, 'gtrim', '.0f')}/{prediction['gtrim']}".rjust(7))
-        cells = "".join((shown(name, result["errors"][name]) if name in result["errors"] else "-").rjust(width)
-                        for name in names)
+        cells = "".join(shown(name, result["errors"][name]).rjust(width) for name in names)
         mark = "" if result["passed"] else "   MISS"
         lines.append(f"{corner:<9}{codes}{cells}   {result['worst']}{mark}")
 
@@ -348,19 +287,6 @@ def report(results):
                  _figure(values, "v_in", ".4f"), _figure(values, "v_vg1", ".4f")]
         lines.append(f"{corner:<9}" + "".join(cell.rjust(11) for cell in cells))
 
-    # FULL-SCALE SWING
-    swings = {corner: result for corner, result in results.items() if SWING in result["errors"]}
-    if swings:
-        spans = {"charge (fC)": 12, "rest (V)": 19, "peak (V)": 11, "rise (V)": 19}
-        lines += ["", f"{SWING_NODE} at full scale, predicted / ngspice",
-                  "corner   " + "".join(title.rjust(span) for title, span in spans.items())]
-        for corner, result in swings.items():
-            values, prediction = result["simulation"], result["prediction"]
-            cells = [f"{1e15 * full_scale_charge(prediction):.2f}",
-                     f"{prediction['s1_rest']:.4f} / {values['s1_rest']:.4f}", f"{values['s1_max']:.4f}",
-                     f"{prediction['s1_up_v']:.4f} / {values['s1_max'] - values['s1_rest']:.4f}"]
-            lines.append(f"{corner:<9}" + "".join(cell.rjust(span) for cell, span in zip(cells, spans.values())))
-
     worst = worst_corner(results)
     name = results[worst]["worst"]
     lines += ["", f"worst: {name} at {worst}, {shown(name, results[worst]['errors'][name])} "
@@ -370,8 +296,7 @@ def report(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dumpling_bias.channel_check",
-                                     description="pad channel gm, I_D, peaking time, ENC, A1 level and s1 swing "
-                                                 "against the sizing prediction")
+                                     description="pad channel gm, I_D, peaking time, ENC and A1 level against the sizing prediction")
     parser.add_argument("--spec", default=str(spec.SPEC_PATH))
     parser.add_argument("--design", default=str(DESIGN))
     parser.add_argument("--netlist", default=str(NETLIST))

@@ -13,11 +13,10 @@ MIM = "cap_mim_m3_1"
 # netlist keeps, and the CSA input in its guard ring
 LAYOUT = {"mirrors": ["m2", "m3", "m4", "m5", "a1_in", "a2_in", "a3_in"],
           "quiet": ["in", "csa_out", "vg1", "s1", "r1_t0", "r1_t1", "r1_t2", "vg2", "s2", "cf2_t0", "cf2_t1", "cf2_t2",
-                    "vg3", "out", "rin3_t0", "rin3_t1", "cf3_t0", "cf3_t1", "cf3_t2", "a1_n2", "a2_n2", "a3_n2",
-                    "a1_pg", "a2_pg", "a3_pg"],
+                    "vg3", "out", "rin3_t0", "rin3_t1", "cf3_t0", "cf3_t1", "cf3_t2", "a1_n2", "a2_n2", "a3_n2"],
           "signal": ["in", "csa_out", "fold", "x5", "vgf", "v0r", "vg1", "s1", "r1_t0", "r1_t1", "r1_t2", "vg2", "s2",
                      "cf2_t0", "cf2_t1", "cf2_t2", "vg3", "out", "rin3_t0", "rin3_t1", "cf3_t0", "cf3_t1", "cf3_t2"]
-          + [f"a{stage}_{node}" for stage in (1, 2, 3) for node in ("n1", "n2", "z", "s1", "s2", "pg")],
+          + [f"a{stage}_{node}" for stage in (1, 2, 3) for node in ("n1", "n2", "z", "s1", "s2")],
           "input": {"device": "M1", "net": "in", "group": "m1"}}
 RES = "res_high_po_0p69"
 P, N = "pfet_01v8", "nfet_01v8"
@@ -87,17 +86,8 @@ def _amplifier(devices, stage, size, vin, vout):
             _resistor(devices, f"{a}_RM{k + 1}", node, "vss", mirror["source"]["l"], mirror["source"]["segments"],
                       f"a{stage}_rm", "mirror source, divides the mirror noise" if k == 0 else "")
     _nfet(devices, f"{a}_MO", out["w"], out["l"], out["nf"], vout, n2, group=f"a{stage}_out", about="output stage")
-    gate, coupling, hold = f"a{stage}_pg", size["coupling"], size["hold"]
-    # the pull-up has a row of its own: in the input row its gate, which carries the drive, ran beside the
-    # virtual ground and made the mirror node of the input devices long
-    _pfet(devices, f"{a}_ML", inp["w"], size["load_l"], size["load_nf"], vout, gate, group=f"a{stage}_pull",
-          about="class-AB pull-up, its gate coupled to the output stage drive")
-    _capacitor(devices, f"{a}_CQ", n2, gate, coupling["side"], coupling["units"], f"a{stage}_cq",
-               "couples the pull-up gate to the drive of the output nfet")
-    # The hold device sits in a well of its own on the replica diode, so that no junction leaks the
-    # floating gate away from the diode level.
-    _pfet(devices, f"{a}_MQ", hold["w"], hold["l"], hold["nf"], gate, diode, diode, diode, group=f"a{stage}_hold",
-          about="off device that holds the pull-up gate at the replica diode level")
+    _pfet(devices, f"{a}_ML", inp["w"], inp["l"], size["load_nf"], vout, diode, group=f"a{stage}_in",
+          about="output load, on the unfiltered diode, so its drain cannot feed the output back into the filtered level")
     _capacitor(devices, f"{a}_CC", vout, zero, size["cc_side"], size["cc_units"], f"a{stage}_caps", "Miller capacitor")
     _resistor(devices, f"{a}_RZ", zero, n2, size["rz"]["l"], size["rz"]["segments"], f"a{stage}_fb", "nulling resistor")
 

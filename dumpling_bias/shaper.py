@@ -112,15 +112,8 @@ def chain(csa, stages):
     at_ground = [transfers[k][0] * after[k] for k in range(len(stages))]
 
     signal_path = csa_out * y_z * at_ground[0]
-    # the node voltages along the signal path, each virtual ground taken as held
-    nodes = {"csa_out": csa_out}
-    carried = csa_out * y_z
-    for k, name in enumerate(("s1", "s2", "out")[:len(stages)]):
-        nodes[name] = transfers[k][0] * carried
-        if k + 1 < len(stages):
-            carried = nodes[name] * stages[k + 1].y_in
     return {"input": signal_path, "grounds": at_ground, "noise_gain": [t[1] for t in transfers],
-            "series": signal_path * gm * (c_input + y_f) / (gm - y_f), "nodes": nodes}
+            "series": signal_path * gm * (c_input + y_f) / (gm - y_f)}
 
 
 def impulse(transfer, stop_ns=400.0, points=4001):
@@ -134,12 +127,6 @@ def impulse(transfer, stop_ns=400.0, points=4001):
     if not np.all(np.isfinite(response)):
         raise DesignError("the chain impulse response is not finite")
     return times, response
-
-
-def excursion(transfer, stop_ns=2000.0, points=20001):
-    """Largest and least value of the impulse response in V per pC, the response to a charge step."""
-    _, response = impulse(transfer, stop_ns, points)
-    return float(np.max(response)), float(np.min(response))
 
 
 def peak(transfer, stop_ns=400.0):

@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 import pytest
@@ -10,8 +9,7 @@ from dumpling_bias.netlist import read_design
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/channel_check"
-DESIGN = CASES / "pad_channel_swing.toml"
-NO_SWING = CASES / "pad_channel.toml"
+DESIGN = CASES / "pad_channel.toml"
 SPEC = ROOT / "signoff/pad_channel.limits.toml"
 SYNTHETIC_BENCHES = {"noise": CASES / "noise.sp"}
 
@@ -26,8 +24,6 @@ def matching(expected, **changes):
     values.update(trim=expected["trim"], gtrim=expected["gtrim"], gain_mv_fc=7.8, v_in=0.86, v_vg1=0.86,
                   peaking_ns=expected["peaking_ns_by_code"][expected["trim"]],
                   enc_e=expected["enc_e_by_code"][expected["trim"]])
-    if "s1_up_v" in expected:
-        values.update(s1_rest=0.87, s1_max=0.87 + expected["s1_up_v"])
     values.update(changes)
     return values
 
@@ -125,96 +121,6 @@ def test_non_positive_prediction_fails():
     expected["peaking_ns_by_code"][6] = -1.0
     with pytest.raises(DesignError):
         channel_check.compare(expected, figures)
-
-
-# FULL-SCALE SWING
-def test_swing_just_inside_and_just_past_tolerance():
-    expected = prediction()
-    # error = (predicted - ngspice) / ngspice, so the ngspice rise = predicted / (1 + error)
-    for error, passes in ((0.099, True), (0.101, False), (-0.099, True), (-0.101, False)):
-        simulated = matching(expected, s1_max=0.87 + expected["s1_up_v"] / (1 + error))
-        errors, worst, passed = channel_check.compare(expected, simulated, swing=True)
-        assert passed is passes, error
-        assert worst == channel_check.SWING
-        assert errors[channel_check.SWING] == pytest.approx(error)
-
-
-def test_swing_is_judged_only_when_asked():
-    expected = prediction()
-    simulated = matching(expected, s1_max=0.87 + 2 * expected["s1_up_v"])
-    errors, _, passed = channel_check.compare(expected, simulated)
-    assert passed and channel_check.SWING not in errors
-    assert not channel_check.compare(expected, simulated, swing=True)[2]
-
-
-def test_missing_predicted_swing_fails():
-    design = read_design(DESIGN)
-    del design["prediction"]["tt"]["swing"]["s1"]["up_v"]
-    with pytest.raises(DesignError, match="up_v"):
-        channel_check.predicted(design, "tt")
-    with pytest.raises(DesignError, match="swing"):
-        channel_check.predicted(read_design(NO_SWING), "tt")
-    assert "s1_up_v" not in channel_check.predicted(read_design(NO_SWING), "ss")
-
-    expected = prediction()
-    simulated = matching(expected)
-    del expected["s1_up_v"]
-    with pytest.raises(DesignError, match="up_v"):
-        channel_check.compare(expected, simulated, swing=True)
-
-
-@pytest.mark.parametrize("name", ["s1_rest", "s1_max"])
-def test_missing_simulated_swing_fails(name):
-    expected = prediction()
-    simulated = matching(expected)
-    del simulated[name]
-    with pytest.raises(DesignError, match=f"no simulated value for {name}"):
-        channel_check.compare(expected, simulated, swing=True)
-
-
-@pytest.mark.parametrize("changes", [{"s1_max": 0.87}, {"s1_max": 0.5}, {"s1_rest": math.nan}])
-def test_swing_that_does_not_rise_fails(changes):
-    expected = prediction()
-    with pytest.raises(DesignError):
-        channel_check.compare(expected, matching(expected, **changes), swing=True)
-
-
-@pytest.mark.parametrize("text", ["s1_rest = 8.7e-01\ns1_max = 1.2.7e+00\n", "s1_rest = 8.7e-01\ns1_max = \n",
-                                  "s1_rest = 8.7e-01\ns1_max 1.27e+00\n", "s1_rest = 8.7e-01\n"])
-def test_garbled_swing_print_fails(text):
-    with pytest.raises(DesignError, match="s1_max"):
-        channel_check.parse(text, channel_check.swing_names())
-
-
-def test_swing_deck_injects_full_scale_charge(stub_header, tmp_path):
-    netlists = [tmp_path / "bias_gen.spice", tmp_path / "pad_channel.spice"]
-    for path in netlists:
-        path.write_text("* cell\n")
-    corner = spec.load(SPEC).corner("tt")
-
-    def charge(gain):
-        deck = channel_check.swing_deck(corner, dict(prediction(), gain_mv_fc=gain), netlists)
-        found = re.findall(r"^\.param charge = (\S+)$", deck, re.M)
-        assert len(found) == 1
-        return float(found[0])
-    # 0.8 V at 7.8 mV/fC
-    assert charge(7.8) == pytest.approx(0.8 / 7.8 * 1e-12, rel=1e-5)
-    assert charge(15.6) == pytest.approx(charge(7.8) / 2, rel=1e-5)
-
-    lines = channel_check.swing_deck(corner, prediction(), netlists).split("\n")
-    assert lines[0] == "pad_channel s1 swing at tt"
-    # trim 6 and gtrim 2
-    for pin, level in (("trim2", "{vdd}"), ("trim1", "{vdd}"), ("trim0", "0"), ("gtrim1", "{vdd}"), ("gtrim0", "0")):
-        assert f"V{pin} {pin} 0 dc {level}" in lines
-    assert "Xdut in out trim2 trim1 trim0 gtrim1 gtrim0 vdd vss pad_channel" in lines
-    assert "Cdet in 0 12p" in lines and "Cout out 0 1p" in lines
-    assert any(line.startswith("Iin 0 in dc 0 pulse(0 {charge / 1n}") for line in lines)
-    assert "let node_v = v(xdut.s1)" in lines
-    assert "print s1_rest s1_max" in lines
-
-    for gain in (None, 0.0, -7.8, math.inf):
-        with pytest.raises(DesignError, match="gain_mv_fc"):
-            channel_check.swing_deck(corner, dict(prediction(), gain_mv_fc=gain), netlists)
 
 
 # PARSE
@@ -342,60 +248,28 @@ def test_missing_bench_or_netlist_fails(stub_header, tmp_path):
         channel_check.bench_deck(corner, CASES / "pulse.sp", [netlist, tmp_path / "bias_gen.spice"])
 
 
-@pytest.fixture
-def logs(stub_header, monkeypatch, tmp_path):
-    """ngspice logs by run name, and the runs made as (folder, title)."""
+def test_simulate_reads_its_two_runs(stub_header, monkeypatch, tmp_path):
     logs = {"op": (CASES / "op.txt").read_text(),
-            "noise": "enc_e = 6.3e+02\npeaking_ns = 1.19e+02\ngain_mv_fc = 7.7\ntrim = 4\ngtrim = 1\n",
-            "swing": "s1_rest = 8.72e-01\ns1_max = 1.25e+00\n"}
+            "noise": "enc_e = 6.3e+02\npeaking_ns = 1.19e+02\ngain_mv_fc = 7.7\ntrim = 4\ngtrim = 1\n"}
     runs = []
 
     def run(deck, folder, name):
         runs.append((Path(folder).relative_to(tmp_path).as_posix(), deck.split("\n")[0]))
-        if isinstance(logs[name], Exception):
-            raise logs[name]
         return logs[name]
     monkeypatch.setattr(channel_check.tables, "run", run)
-    for path in (tmp_path / "bias_gen.spice", tmp_path / "pad_channel.spice"):
+    netlists = [tmp_path / "bias_gen.spice", tmp_path / "pad_channel.spice"]
+    for path in netlists:
         path.write_text("* cell\n")
-    return logs, runs
 
-
-def simulated(corner, folder):
-    netlists = [folder / "bias_gen.spice", folder / "pad_channel.spice"]
-    return channel_check.simulate(spec.load(SPEC).corner(corner), read_design(DESIGN), prediction(corner), folder,
-                                  netlists, SYNTHETIC_BENCHES)
-
-
-def test_simulate_reads_its_runs(logs, tmp_path):
-    logs, runs = logs
-    values = simulated("tt", tmp_path)
-    assert runs == [("tt/op", "pad_channel operating point at tt"), ("tt/noise", "noise bench at tt"),
-                    ("tt/swing", "pad_channel s1 swing at tt")]
+    corner = spec.load(SPEC).corner("tt")
+    values = channel_check.simulate(corner, read_design(DESIGN), prediction(), tmp_path, netlists, SYNTHETIC_BENCHES)
+    assert runs == [("tt/op", "pad_channel operating point at tt"), ("tt/noise", "noise bench at tt")]
     assert (values["trim"], values["peaking_ns"], values["enc_e"]) == (4.0, 119.0, 630.0)
     assert values["m2_id"] == pytest.approx(2.1272421834e-05)
-    assert (values["s1_rest"], values["s1_max"]) == (0.872, 1.25)
 
     logs["noise"] = "enc_e = 6.3e+02\npeaking_ns = 1.19e+02\ntrim = 4\ngtrim = 1\n"
     with pytest.raises(DesignError, match="gain_mv_fc"):
-        simulated("tt", tmp_path)
-
-
-def test_swing_runs_at_tt_only(logs, tmp_path):
-    logs, runs = logs
-    values = simulated("ss", tmp_path)
-    assert [folder for folder, _ in runs] == ["ss/op", "ss/noise"]
-    assert "s1_max" not in values
-
-
-def test_failed_or_garbled_swing_run_fails(logs, tmp_path):
-    logs, _ = logs
-    logs["swing"] = "s1_rest = 8.72e-01\ns1_max = 1.25e+00e\n"
-    with pytest.raises(DesignError, match="s1_max"):
-        simulated("tt", tmp_path)
-    logs["swing"] = DesignError("ngspice failed in build/checks/channel/tt/swing: timestep too small")
-    with pytest.raises(DesignError, match="timestep too small"):
-        simulated("tt", tmp_path)
+        channel_check.simulate(corner, read_design(DESIGN), prediction(), tmp_path, netlists, SYNTHETIC_BENCHES)
 
 
 # COMMAND LINE
@@ -422,14 +296,6 @@ def test_check_passes_when_ngspice_agrees(synthetic, monkeypatch, tmp_path, caps
     assert "channel_check: PASS at 2 of 9 corners (tt, ss)" in output
     assert (tmp_path / "out/report.txt").read_text().startswith("model error")
 
-    # the swing column holds a figure at tt and none at ss
-    lines = output.split("\n")
-    start = next(index for index, line in enumerate(lines) if line.startswith("corner     trim"))
-    header, tt, ss = lines[start:start + 3]
-    end = header.index(channel_check.SWING) + len(channel_check.SWING)  # columns are right aligned
-    cells = [row[:end].split("  ")[-1].strip() for row in (tt, ss)]
-    assert (tt[:2], ss[:2], cells) == ("tt", "ss", ["+0.0 %", "-"])
-
 
 def test_check_fails_at_the_corner_that_misses(synthetic, monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(channel_check, "simulate", fake({"ss": {"v_vg1": 0.885}}))
@@ -438,24 +304,6 @@ def test_check_fails_at_the_corner_that_misses(synthetic, monkeypatch, tmp_path,
     assert "channel_check: FAIL at ss" in output
     assert "worst: a1_level at ss, +25.0 mV" in output
     assert "MISS" in (tmp_path / "out/report.txt").read_text()
-
-
-def test_check_fails_at_a_swing_miss(synthetic, monkeypatch, capsys):
-    expected = prediction()
-    monkeypatch.setattr(channel_check, "simulate", fake({"tt": {"s1_max": 0.87 + expected["s1_up_v"] / 1.12}}))
-    assert channel_check.main(synthetic + ["--corner", "tt"]) == 1
-    output = capsys.readouterr().out
-    assert "channel_check: FAIL at tt" in output
-    assert "worst: s1_swing at tt, +12.0 %" in output
-
-
-def test_check_fails_without_a_swing_prediction(synthetic, monkeypatch, capsys):
-    monkeypatch.setattr(channel_check, "simulate", fake())
-    arguments = synthetic[:]
-    arguments[arguments.index("--design") + 1] = str(NO_SWING)
-    assert channel_check.main(arguments + ["--corner", "tt"]) == 1
-    assert "no complete prediction for tt (no 'swing')" in capsys.readouterr().err
-    assert channel_check.main(arguments + ["--corner", "ss"]) == 0
 
 
 def test_check_fails_without_a_prediction_for_every_corner(synthetic, monkeypatch, tmp_path, capsys):
