@@ -62,16 +62,13 @@ CAP_PER_FINGER = 0.15  # pF, a 5 x 5 um gate in inversion
 MIRROR_GM_ID = 8.0
 OUTPUT_L = 0.5
 DRAIN_FRACTION = 0.3  # drain junction and overlap of a device, of its C_gg
-OVERLAP_PF_PER_UM = 0.24e-3  # gate-drain overlap of a 1.8 V pfet, cgdo of the kit's models
 MILLER_FRACTION = 0.25  # gate-drain overlap of the output device, of its C_gg  # strong inversion keeps the mirror's share of the offset small
-AMPLIFIERS = {  # input length and area, mirror and output length, and the net on the output load's gate
-    1: {"l": 0.5, "area": 100.0, "mirror_l": 2.0, "mirror_drop": 0.15, "load_gate": "input"},
-    2: {"l": 0.35, "area": 150.0, "mirror_l": 2.0, "mirror_drop": 0.15, "load_gate": "diode"},
-    3: {"l": 0.25, "area": 60.0, "mirror_l": 2.0, "mirror_drop": 0.1, "load_gate": "input"},
+AMPLIFIERS = {  # input length and area, mirror and output length
+    1: {"l": 0.5, "area": 100.0, "mirror_l": 2.0, "mirror_drop": 0.15},
+    2: {"l": 0.35, "area": 150.0, "mirror_l": 2.0, "mirror_drop": 0.15},
+    3: {"l": 0.25, "area": 60.0, "mirror_l": 2.0, "mirror_drop": 0.1},
 }
-# A load gate on the stage's own virtual ground rests at the replica level and pulls up harder when the
-# virtual ground drops at a fast input edge: a class-AB pull-up at its class-A rest current.
-AMP_OUTPUT = {1: 40e-6, 2: 20e-6, 3: 40e-6}  # A, output stage
+AMP_OUTPUT = {1: 20e-6, 2: 20e-6, 3: 40e-6}  # A, output stage
 FINGER_W = 5.0
 
 
@@ -260,7 +257,7 @@ def size_amplifier(table, stage, level_vsg, current, vdd):
     if drop:
         mirror["source"] = resistor_for(table, drop / i_in / 1e3)
     return {"input": {"w": FINGER_W, "l": l, "nf": nf_in}, "diode_nf": diode_nf, "load_nf": load_nf,
-            "load_gate": plan["load_gate"], "mirror": mirror, "output": {"w": FINGER_W, "l": OUTPUT_L, "nf": out_nf}}
+            "mirror": mirror, "output": {"w": FINGER_W, "l": OUTPUT_L, "nf": out_nf}}
 
 
 def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, input_max=I_INPUT_MAX):
@@ -376,15 +373,14 @@ def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest):
     n1 = vds_n + i_in * r_mirror
     vsg_in = vgs_for(table, "pfet_01v8", inp["w"], inp["l"], vdd - n1, i_in / (inp["nf"] * inp["w"]))
 
-    vsg_load = vsg_in if amp.get("load_gate") == "input" else vsg
-    i_out = amp["load_nf"] * inp["w"] * point(table, "pfet_01v8", inp["w"], inp["l"], vsg_load, vdd - out_rest)["id_w"]
+    i_out = amp["load_nf"] * inp["w"] * point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vdd - out_rest)["id_w"]
     vgs_out = vgs_for(table, "nfet_01v8", out["w"], out["l"], out_rest, i_out / (out["nf"] * out["w"]))
 
     p_in = point(table, "pfet_01v8", inp["w"], inp["l"], vsg_in, vdd - n1)
     p_n = point(table, "nfet_01v8", mirror["w"], mirror["l"], vds_n, vds_n)
     loop_n = 1 + p_n["gm_w"] * mirror["w"] * mirror["nf"] * r_mirror
     p_o = point(table, "nfet_01v8", out["w"], out["l"], vgs_out, out_rest)
-    p_l = point(table, "pfet_01v8", inp["w"], inp["l"], vsg_load, vdd - out_rest)
+    p_l = point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vdd - out_rest)
     w_in, w_n, w_o, w_l = (inp["nf"] * inp["w"], mirror["nf"] * mirror["w"], out["nf"] * out["w"], amp["load_nf"] * inp["w"])
     gm_in, gm_o = p_in["gm_w"] * w_in, p_o["gm_w"] * w_o
     first = gm_in / (p_in["gds_w"] * w_in + p_n["gds_w"] * w_n / loop_n)
@@ -412,10 +408,6 @@ def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest):
             "power_a": level_current + 2 * i_in + i_out, "gm_mirror": p_n["gm_w"] * w_n / loop_n,
             "gm_id_diode": point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vsg)["gm_id"],
             "c_miller_pf": MILLER_FRACTION * p_o["cgg_w"] * w_o * 1e12,
-            "c_load_gate_pf": p_l["cgg_w"] * w_l * 1e12 if amp.get("load_gate") == "input" else 0.0,
-            "c_load_overlap_pf": OVERLAP_PF_PER_UM * w_l if amp.get("load_gate") == "input" else 0.0,
-            "gm_load_input": p_l["gm_w"] * w_l if amp.get("load_gate") == "input" else 0.0,
-            "r_out_ohm": 1 / (p_o["gds_w"] * w_o + p_l["gds_w"] * w_l + load_g_ms * 1e-3),
             "c_stage_pf": (p_o["cgg_w"] * w_o + 0.5 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in) * 1e12,
             "mirror_mhz": p_n["gm_w"] * w_n / loop_n
             / (2 * math.pi * (2 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in)) / 1e6}
@@ -574,13 +566,7 @@ def amplifier_model(op, size, stage):
     p2 = amp["gm_out"] * cc / (inner * load + cc * (inner + load)) * 1e12 / (2 * math.pi) / 1e6
     # half of the signal passes the mirror, a doublet at its pole and twice that
     mirror = 2 * math.pi * amp["mirror_mhz"] * 1e-3
-    gain = amplifier_gain(amp["a0"], gbw, p2) * (1 + S / (2 * mirror)) / (1 + S / mirror)
-    if amp["gm_load_input"]:
-        # a load gate on the virtual ground drives the output directly, past both stages, into the output
-        # node's resistance and its load and Miller capacitors
-        r_out = amp["r_out_ohm"]
-        gain = gain + amp["gm_load_input"] * r_out / (1 + S * (r_out * (load + cc) * 1e-3))
-    return gain, gbw, p2
+    return amplifier_gain(amp["a0"], gbw, p2) * (1 + S / (2 * mirror)) / (1 + S / mirror), gbw, p2
 
 
 def chain(op, size, code, gain_code, c_det=C_DET):
@@ -592,17 +578,12 @@ def chain(op, size, code, gain_code, c_det=C_DET):
            "y_out": admittance(op["r_out_kohm"], 0.3), "y_zero": y_zero}
     gains = {k: amplifier_model(op, size, k)[0] for k in (1, 2, 3)}
     amps = op["amplifiers"]
-    # a load gate on the virtual ground adds its gate to the ground there and its gate-drain overlap across
-    # the feedback
-    across = {k: amps[k]["c_load_overlap_pf"] for k in (1, 2, 3)}
-    ground = {k: amps[k]["c_load_gate_pf"] - across[k] for k in (1, 2, 3)}
     stages = [
-        Stage(y_zero, admittance(op["r1_kohm"][code], op["c_f1_pf"] + across[1]), amps[1]["c_in_pf"] + 0.1 + ground[1],
-              gains[1]),
-        Stage(admittance(op["r_in2_kohm"]), admittance(op["r_f2_kohm"], op["c_f2_pf"][code] + across[2]),
-              amps[2]["c_in_pf"] + 0.2 + ground[2], gains[2]),
-        Stage(admittance(op["r_in3_kohm"][gain_code]), admittance(op["r_f3_kohm"], op["c_f3_pf"][code] + across[3]),
-              amps[3]["c_in_pf"] + 0.2 + ground[3], gains[3]),
+        Stage(y_zero, admittance(op["r1_kohm"][code], op["c_f1_pf"]), amps[1]["c_in_pf"] + 0.1, gains[1]),
+        Stage(admittance(op["r_in2_kohm"]), admittance(op["r_f2_kohm"], op["c_f2_pf"][code]), amps[2]["c_in_pf"] + 0.2,
+              gains[2]),
+        Stage(admittance(op["r_in3_kohm"][gain_code]), admittance(op["r_f3_kohm"], op["c_f3_pf"][code]),
+              amps[3]["c_in_pf"] + 0.2, gains[3]),
     ]
     return shaper.chain(csa, stages)
 

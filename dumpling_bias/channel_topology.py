@@ -86,13 +86,8 @@ def _amplifier(devices, stage, size, vin, vout):
             _resistor(devices, f"{a}_RM{k + 1}", node, "vss", mirror["source"]["l"], mirror["source"]["segments"],
                       f"a{stage}_rm", "mirror source, divides the mirror noise" if k == 0 else "")
     _nfet(devices, f"{a}_MO", out["w"], out["l"], out["nf"], vout, n2, group=f"a{stage}_out", about="output stage")
-    if size.get("load_gate") == "input":
-        _pfet(devices, f"{a}_ML", inp["w"], inp["l"], size["load_nf"], vout, vin, group=f"a{stage}_in",
-              about="output load on the virtual ground: class-AB, it pulls up harder when the virtual ground drops")
-    else:
-        _pfet(devices, f"{a}_ML", inp["w"], inp["l"], size["load_nf"], vout, diode, group=f"a{stage}_in",
-              about="output load, on the unfiltered diode, so its drain cannot feed the output back into the filtered "
-                    "level")
+    _pfet(devices, f"{a}_ML", inp["w"], inp["l"], size["load_nf"], vout, diode, group=f"a{stage}_in",
+          about="output load, on the unfiltered diode, so its drain cannot feed the output back into the filtered level")
     _capacitor(devices, f"{a}_CC", vout, zero, size["cc_side"], size["cc_units"], f"a{stage}_caps", "Miller capacitor")
     _resistor(devices, f"{a}_RZ", zero, n2, size["rz"]["l"], size["rz"]["segments"], f"a{stage}_fb", "nulling resistor")
 
