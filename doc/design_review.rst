@@ -188,3 +188,52 @@ devices.
      - moderate
      - A 2-bit gain trim on R_in3, searched after the peaking code.
      - the gain code of the pulse bench and the stretch row gain at all 9 corners
+
+Review of the third revision
+----------------------------
+
+One reviewer with no part in the plan read the requirements, the specification,
+the third revision and the sized channel, and checked numbers with hand models and
+short ngspice runs of single devices. No channel was simulated in the review. The
+baseline holder of findings 1, 2 and 4 is not built yet, and the output stages of
+finding 3 are still class-A, so every finding stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - A V_BL made as I R carries the whole bias-current error to the output.
+     - every corner with the holder working: 1 % a branch gives 3.5 mV sigma.
+     - serious
+     - V_BL is a res_high_po divider of vdd with large segments.
+     - open: comes with the baseline holder (spec:baseline_spread, listed in signoff/pending).
+   * - 2
+     - The holder must absorb the corner shift of the rest, and its noise rule did not allow that.
+     - ff_hot, gain code 3: 0.5 to 1.6 uA from the stage-2 virtual ground, about 355 e at ss_hot from an undegenerated sink.
+     - serious
+     - A3's replica level puts the native rest at V_BL at tt, and the holder's noise is bounded by its standing current over its degeneration voltage.
+     - open: comes with the baseline holder.
+   * - 3
+     - A load gate on the virtual ground puts the load's capacitance into the feedback network.
+     - ss_hot, code 0: C_gd of 12 to 36 fF across C_f of 125 fF and 0.34 to 0.56 pF of gate on the virtual grounds; about 8 to 17 % more peaking time and about 1060 e in a linear model.
+     - serious
+     - The pull-up gate is coupled by a capacitor to the drive of the output nfet and held at the replica level by an off pfet (quasi-floating gate); no part of the output stage touches a virtual ground, and the chain model counts the pull-up's C_gd across the output stage.
+     - open: the coupled pull-up was built, run through the sign-off at commits 42f98c0 and 316ce55 and taken back, because it missed peaking_time and undershoot_mismatch once extracted (doc/pad_channel.rst, Class-AB attempts). The study's form, tried at commit fee6ce9, showed the effect of this finding. spec:inl and spec:undershoot stay listed.
+   * - 4
+     - The per-pulse rule of the holder was looser than the holder_tail row.
+     - tt, gain code 1: 0.42 mV at the output a pulse, 0.53 % after ten.
+     - moderate
+     - The rule is stated at the output, 0.025 % of the peak a full-scale pulse.
+     - open: comes with the baseline holder and the bench of its tail. The specification in signoff/ holds no holder_tail row.
+
+Before the fix of finding 3 was taken into the plan, a floating (Monticelli)
+class-AB bias was checked and set aside. At ss and -40 C it needs about 1.66 V of
+gate-source voltages before its saturation voltages (architecture, Third revision,
+Output stages).

@@ -219,7 +219,11 @@ Figures
 
 The figures below come from ``signoff run signoff/pad_channel.toml`` at commit
 311f5ff, on the extracted netlist of pad_channel (``make pex``). drc, lvs and
-pex pass for pad_channel and bias_gen in the same run.
+pex pass for pad_channel and bias_gen in the same run. The sign-off of commit
+09bfd06, whose design is the same, reads the same figures. Its inl bench prints
+inl_wide at every corner, 13.5 % (ff_hot) to 31.6 % (ss_cold), and where a point
+at 1.25 times full scale peaks outside its window, the bench log names the point
+and the reason.
 
 .. list-table:: Rows on the extracted netlist over the 9 corners
    :header-rows: 1
@@ -468,3 +472,73 @@ smaller N, a series resistor ahead of C1 and smaller Miller capacitors did not
 help. None of these changes is in the design yet. inl_wide misses at ff_hot with
 each of them (5.4 to 7.5 %), because the output rests at 0.87 V there and clips
 about 0.92 V above it.
+
+Class-AB attempts
+~~~~~~~~~~~~~~~~~
+
+We tried four class-AB shapers against the inl and undershoot misses. Each one
+was sized by the tool, drawn, extracted and signed off whole or in its spec
+group. None of them keeps peaking_time and undershoot_mismatch met once
+extracted, so the signed-off shaper is still the class-A one above (the design
+of commit 21f98a0, taken back at commit 09bfd06).
+
+.. list-table:: Extracted figures of the attempts, 9 corners
+   :header-rows: 1
+
+   * - Attempt
+     - peaking_time
+     - inl
+     - undershoot
+     - undershoot_mismatch
+   * - 1: pull-up gate coupled to the output nfet's drive, rests 20, 20 and 40 uA, GBW 100 MHz (commit 42f98c0, whole run)
+     - up to 148 ns (ff_hot)
+     - 0.07 to 0.52 %
+     - 0.16 to 3.07 %
+     - up to 18.5 %
+   * - 2: attempt 1 with a 60 degree loop margin and 0.5 um mirrors (not committed)
+     - 119 to 156 ns
+     - 0.31 to 0.92 %
+     - 5.7 to 21 %
+     - 4 to 22 %
+   * - 3: rests 12, 12 and 24 uA, pull-ups in rows of their own (commit 316ce55, ``--only spec``)
+     - 117 to 164 ns
+     - 0.36 to 1.42 %
+     - 12.6 to 36.3 %
+     - 6.2 to 34.7 %
+   * - 4: the loads of A1 (40 uA) and A3 on their own virtual grounds (commit fee6ce9, whole run)
+     - 117 to 144 ns
+     - 0.09 to 0.31 %
+     - 0.08 to 16.2 %
+     - 0.08 to 13.8 %
+
+The limits are 102 to 138 ns, 0.5 %, 1 % and 1 %. The first attempt passes on
+the schematic (inl 0.054 to 0.134 %, undershoot at most 0.36 %) and rings once
+extracted. Grounding the extracted capacitances one net at a time in copies of
+its netlist put the cause on the inner nodes of A2. The mirror node carries
+about 210 fF of wiring and the drive node about 240 fF. Because the reference
+gate of the pair is held, every signal current passes the nfet mirror, whose
+source resistors hold its gm near 1/R. The mirror is then a full pole at the
+loop crossover, not the doublet of the model.
+
+The coupled pull-up is the larger problem. It rests at the replica's current
+density, so at 20 uA the pull-up of A2 is 710 um wide and its coupling
+capacitor adds about 0.5 pF to the drive node. A short pull-up would be small,
+but a 0.15 um pull-up against a replica of 0.35 to 0.5 um rests anywhere from
+10 to 300 uA over the corners. At rests that keep the power under 2 mW, the
+second pole of each stage sits at gm_out / C_load, 25 to 40 MHz, and a stage
+loop with 60 degrees of margin then allows 31 to 39 MHz of GBW. No shaper time
+constant between 20 and 100 ns then peaks at 120 ns. The margin that sized the
+third attempt read 5 to 15 degrees high, because it took the phase from the
+lowest frequency of its sweep, where the dominant pole had already turned. A
+two-pole case against the closed form found it (57.7 degrees against 51.8).
+With the margin corrected, the third attempt's stages keep about 50 degrees, and
+its schematic already dips 3.8 mV under the baseline after a 70 mV peak at tt.
+
+The fourth attempt is the study's form with A1 at twice its current. It meets
+inl at every corner after extraction, but the gates on the virtual grounds slow
+the slow corners past 138 ns and the stages ring at tt and ss (undershoot 5.7
+to 16.2 %, at 10 % of full scale as well). On the schematic its charge gain
+reads 9.1 to 10.3 mV/fC, 13 to 29 % over the model at the same codes, so the
+model misses an effect of the load gate that we have not found. ENC rises to
+1117 e at tt_hot.
+

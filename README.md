@@ -64,7 +64,7 @@ Every bench is a plain ngspice deck under benches/ that `signoff` runs at each c
 |---|---|---|
 | pulse | peaking_ns, gain_mv_fc | 10 fC in 1 ns |
 | noise | enc_e | .noise from 100 Hz to 1 GHz, divided by the charge gain |
-| inl | inl_pct, inl_1v_pct | 8 charges from 5 to 100 % of full scale and 3 more up to 1.25 times it, least-squares line through the peaks |
+| inl | inl_pct, inl_1v_pct | 8 charges from 5 to 100 % of full scale and 3 more up to 1.25 times it, least-squares line through the peaks; a point still rising at the end of its window runs again over twice as long, and the log names each point that is lost and why |
 | undershoot | undershoot_pct | one pulse at charge_fraction of full scale, 20 us, the deeper of the dip after the peak and the rise after 8 peaking times |
 | pulse_train | train_pct | ten full-scale pulses 5 us apart, the largest change of a later peak against the first |
 | csa_decay | tau_f_us | the CSA output after 10 % of full scale, time to 1/e |
