@@ -225,7 +225,7 @@ finding 3 are still class-A, so every finding stays open.
      - ss_hot, code 0: C_gd of 12 to 36 fF across C_f of 125 fF and 0.34 to 0.56 pF of gate on the virtual grounds; about 8 to 17 % more peaking time and about 1060 e in a linear model.
      - serious
      - The pull-up gate is coupled by a capacitor to the drive of the output nfet and held at the replica level by an off pfet (quasi-floating gate); no part of the output stage touches a virtual ground, and the chain model counts the pull-up's C_gd across the output stage.
-     - open: the coupled pull-up was built, run through the sign-off at commits 42f98c0 and 316ce55 and taken back, because it missed peaking_time and undershoot_mismatch once extracted (doc/pad_channel.rst, Class-AB attempts). The study's form, tried at commit fee6ce9, showed the effect of this finding. spec:inl and spec:undershoot stay listed.
+     - open: the coupled pull-up was built, run through the sign-off at commits 42f98c0 and 316ce55 and taken back, because it missed peaking_time and undershoot_mismatch once extracted (doc/pad_channel.rst, Output-stage attempts). The study's form, tried at commit fee6ce9, showed the effect of this finding. spec:inl and spec:undershoot stay listed.
    * - 4
      - The per-pulse rule of the holder was looser than the holder_tail row.
      - tt, gain code 1: 0.42 mV at the output a pulse, 0.53 % after ten.

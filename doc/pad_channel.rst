@@ -473,14 +473,15 @@ help. None of these changes is in the design yet. inl_wide misses at ff_hot with
 each of them (5.4 to 7.5 %), because the output rests at 0.87 V there and clips
 about 0.92 V above it.
 
-Class-AB attempts
-~~~~~~~~~~~~~~~~~
+Output-stage attempts
+~~~~~~~~~~~~~~~~~~~~~
 
-We tried four class-AB shapers against the inl and undershoot misses. Each one
-was sized by the tool, drawn, extracted and signed off whole or in its spec
-group. None of them keeps peaking_time and undershoot_mismatch met once
-extracted, so the signed-off shaper is still the class-A one above (the design
-of commit 21f98a0, taken back at commit 09bfd06).
+We tried four class-AB shapers and a class-A shaper with larger loads against
+the inl and undershoot misses. Each one was sized by the tool, drawn, extracted
+and run through the sign-off, whole or in its spec group. None of them keeps
+peaking_time and undershoot_mismatch met once extracted, so the signed-off
+shaper is still the class-A one above (the design of commit 21f98a0, taken back
+at commit 09bfd06).
 
 .. list-table:: Extracted figures of the attempts, 9 corners
    :header-rows: 1
@@ -510,6 +511,21 @@ of commit 21f98a0, taken back at commit 09bfd06).
      - 0.09 to 0.31 %
      - 0.08 to 16.2 %
      - 0.08 to 13.8 %
+   * - 5: A1 class-A at 60 uA, the load of A3 on its virtual ground (commit 600b9ef with these changes, whole run)
+     - 119 to 144 ns
+     - 0.14 to 0.90 %
+     - 0.03 to 40.5 %
+     - 0.01 to 26.1 %
+   * - 6: class-A loads of 60, 20 and 70 uA (commit 600b9ef with these currents, whole run)
+     - 109 to 140 ns
+     - 1.13 to 8.99 %
+     - 0.07 to 25.9 %
+     - 0.08 to 15.8 %
+   * - 6b: attempt 6 with each load in a row of its own and the mirror nodes, fold and x5 kept off the tracks beside other quiet nets (``--only spec``)
+     - 115 to 139 ns
+     - 0.29 to 6.67 %
+     - 0.06 to 17.8 %
+     - 0.03 to 8.5 %
 
 The limits are 102 to 138 ns, 0.5 %, 1 % and 1 %. The first attempt passes on
 the schematic (inl 0.054 to 0.134 %, undershoot at most 0.36 %) and rings once
@@ -541,4 +557,31 @@ to 16.2 %, at 10 % of full scale as well). On the schematic its charge gain
 reads 9.1 to 10.3 mV/fC, 13 to 29 % over the model at the same codes, so the
 model misses an effect of the load gate that we have not found. ENC rises to
 1117 e at tt_hot.
+
+The fifth attempt keeps only A3's load on its virtual ground and gives A1 a
+class-A load of 60 uA. It fares worse than the fourth. The sixth drops the
+class-AB idea and takes the study's larger class-A loads at 60, 20 and 70 uA,
+which the sizing fits under the power limit by giving up some M1 current
+(predicted ENC 940 e at ss_hot). Its extracted inl is 1.1 to 9.0 %, so larger
+loads alone do not cure the extracted channel. In the fifth attempt M2 came out
+at 43 two-finger units, which the common-centroid row refuses. The sizing then
+took the fold sink in pairs of units, a change that leaves the signed-off
+design as it is.
+
+The extracted netlist of the sixth attempt showed 17 to 31 fF between each
+stage's output and its own mirror node (a1_n1 to s1, a2_n1 to s2, a3_n1 to out),
+a positive feedback path round the second stage. With every load in a row of its own and
+the mirror nodes, fold and x5 kept off the tracks beside other quiet nets (6b),
+those couplings fell under 8 fF and undershoot_mismatch from 15.8 to 8.5 %.
+The same layout on the signed-off class-A sizes raises undershoot_mismatch from
+0.46 to 1.87 % (tt, 20 of 120 samples over 1 %), so it is not kept. At
+tt, codes 3 and 1 and 10 fC, we then removed parasitics from copies of the 6b
+netlist, which reads 9.15 mV/fC at 131 ns whole. All of them removed gives
+8.27 mV/fC at 121 ns, against 8.15 on the schematic. The couplings alone slow the peak to 131 ns. The capacitances to the
+supplies alone raise the gain to 9.55 mV/fC, a stage response that is less
+damped, and no single group of nets carries it (the mirror nodes, drive nodes,
+virtual grounds and outputs each take 1.6 to 4 % of it away). The amplifiers
+therefore need more phase margin once extracted, with the mirror modelled as a
+full pole and the wiring of the inner nodes counted, before any output stage is
+added.
 

@@ -283,7 +283,8 @@ def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, 
     if available <= 0:
         raise DesignError(f"the power limit of {power_max:g} mW leaves no input current "
                           f"({rest * 1e6:.0f} uA go elsewhere of {budget * 1e6:.0f} uA at the hottest corner)")
-    k2 = round((min(input_max, available) + i_cascode) / here["isrc_fold"])
+    # M2 shares a common-centroid row with its two-finger diode, so it takes whole pairs of units
+    k2 = 2 * round((min(input_max, available) + i_cascode) / here["isrc_fold"] / 2)
     i_input = k2 * here["isrc_fold"] - i_cascode
     if i_input <= 0:
         raise DesignError("the fold sink carries no input current")
