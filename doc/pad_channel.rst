@@ -476,12 +476,13 @@ about 0.92 V above it.
 Output-stage attempts
 ~~~~~~~~~~~~~~~~~~~~~
 
-We tried four class-AB shapers and a class-A shaper with larger loads against
-the inl and undershoot misses. Each one was sized by the tool, drawn, extracted
-and run through the sign-off, whole or in its spec group. None of them keeps
-peaking_time and undershoot_mismatch met once extracted, so the signed-off
-shaper is still the class-A one above (the design of commit 21f98a0, taken back
-at commit 09bfd06).
+We tried four class-AB shapers and four class-A shapers with larger loads
+against the inl and undershoot misses. Each one was sized by the tool, drawn,
+extracted and run through the sign-off, whole or in its spec group. Once
+extracted, none of them meets inl and undershoot together, and each misses
+undershoot_mismatch, which the signed-off shaper meets. The signed-off shaper
+is therefore still the class-A one above (the design of commit 21f98a0, taken
+back at commit 09bfd06).
 
 .. list-table:: Extracted figures of the attempts, 9 corners
    :header-rows: 1
@@ -526,6 +527,16 @@ at commit 09bfd06).
      - 0.29 to 6.67 %
      - 0.06 to 17.8 %
      - 0.03 to 8.5 %
+   * - 7: attempt 6 with no source resistors under the amplifier mirrors (``--only spec``)
+     - 117 to 127 ns
+     - 0.15 to 7.38 %
+     - met, 18 runs
+     - 0.11 to 1.06 %
+   * - 8: attempt 7 with K2 of 1.5 (``--only spec``)
+     - 116 to 132 ns
+     - 0.23 to 9.53 %
+     - met, 18 runs
+     - 0.03 to 4.17 %
 
 The limits are 102 to 138 ns, 0.5 %, 1 % and 1 %. The first attempt passes on
 the schematic (inl 0.054 to 0.134 %, undershoot at most 0.36 %) and rings once
@@ -584,4 +595,17 @@ virtual grounds and outputs each take 1.6 to 4 % of it away). The amplifiers
 therefore need more phase margin once extracted, with the mirror modelled as a
 full pole and the wiring of the inner nodes counted, before any output stage is
 added.
+
+The seventh attempt tests that. Without the mirror source resistors the mirror
+poles move from 30 to 45 MHz up to 88 to 109 MHz in the model, and the extracted
+channel meets peaking_time (117 to 127 ns) and undershoot at every run. Six of
+the 120 mismatch samples at tt read 1.00 to 1.06 %, and the ENC rises to 1287 e
+at ss_hot, because the mirror noise is no longer divided. inl still misses at
+7 corners, worst at the cold ones (7.1 % tt_cold, 7.4 % ss_cold). At tt_cold and
+full scale the output peaks 0.95 V above its rest instead of 0.8 V, with the
+stage-3 virtual ground 34 mV off at the peak, so A3 loses its loop near the top
+of its swing. A smaller K2 (eighth attempt, which lowers out's rest by
+0.15 to 0.19 V) makes inl worse (9.5 % at tt_cold), so the rest is not the
+cause. Attempts 5, 6 and 6b ran on commit 600b9ef and attempts 7 and 8 on commit
+2979637, each with the changes named in the table.
 
