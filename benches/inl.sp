@@ -166,6 +166,8 @@ if scale_found * (inl_1v_points ge 1)
   * 193 ns after the injection at ss_cold. A point whose peak lies in the last
   * 10 ns runs once more over 500 ns before it is lost, because a clipped large
   * pulse can peak later still.
+  set narrow_lost = ""
+  set every_lost = ""
   let index = 0
   while index lt inl_1v_points
     let pulse_shape[1] = charges[index] / 1n
@@ -214,25 +216,15 @@ if scale_found * (inl_1v_points ge 1)
     if late
       echo "point $point_number at $fraction of full scale lost: still rising at the end of $window_ns ns, largest value at $&peaking_ns ns"
     end
-    let index = index + 1
-  end
-
-  * LOST POINTS BY FIT
-  let lost = 1 - found
-  set narrow_lost = ""
-  set every_lost = ""
-  let index = 0
-  while index lt inl_1v_points
-    if lost[index]
-      let number = index + 1
-      set number = "$&number"
-      set every_lost = "$every_lost $number"
+    if found[index] eq 0
+      set every_lost = "$every_lost $point_number"
       if narrow[index]
-        set narrow_lost = "$narrow_lost $number"
+        set narrow_lost = "$narrow_lost $point_number"
       end
     end
     let index = index + 1
   end
+  let lost = 1 - found
 
   * STRAIGHT-LINE FITS
   * A fit prints its figure only with five points or more and every peak found.

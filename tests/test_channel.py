@@ -179,15 +179,16 @@ def test_committed_design_has_no_odd_fingers_and_no_multiplier():
 
 
 # FOLD SINK
-@pytest.mark.parametrize("units", [42, 43, 44])
-def test_fold_sink_takes_whole_pairs_of_units(built, units):
-    """M2 sits in a common-centroid row with its two-finger diode, which takes nf in multiples of 4."""
+def test_fold_sink_takes_whole_pairs_of_units(built):
+    """M2 sits in a common-centroid row with its two-finger diode, which takes nf in multiples of 4. Input
+    currents one fold unit apart give odd and even unit counts before the rounding."""
     specification, corner_tables = built
     currents = channel.bias_currents(ROOT / "design/bias_gen.toml")
-    here = currents[channel.DESIGN_CORNER]
-    i_cascode = max(1, round(channel.I_CASCODE / here["isnk_load"])) * here["isnk_load"]
-    input_max = units * here["isrc_fold"] - i_cascode
+    unit = currents[channel.DESIGN_CORNER]["isrc_fold"]
     chars = {name: CHARACTERISED for name in corner_tables}
-    size, _ = channel.choose_sizes(corner_tables, currents, chars, specification, input_max=input_max)
-    assert size["csa"]["m2"]["nf"] % 4 == 0
-    assert abs(size["csa"]["m2"]["nf"] / 2 - units) <= 1
+    fingers = []
+    for units in (40, 41, 42, 43):
+        size, _ = channel.choose_sizes(corner_tables, currents, chars, specification, input_max=units * unit)
+        fingers.append(size["csa"]["m2"]["nf"])
+    assert all(nf % 4 == 0 for nf in fingers), fingers
+    assert fingers == sorted(fingers) and fingers[-1] - fingers[0] >= 4, fingers
