@@ -10,6 +10,10 @@ from . import design_file
 from .errors import DesignError
 
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+TERMINALS = {**dict.fromkeys(MODELS, 4), "sky130_fd_pr__res_high_po_0p69": 3, "sky130_fd_pr__res_high_po_1p41": 3,
+             "sky130_fd_pr__cap_mim_m3_1": 2}  # the kit devices in the channel's extraction
+COUNTS = {2: "two", 3: "three", 4: "four"}
+CARDS = (".subckt", ".ends", ".global")
 AREAS = ("ad", "pd", "as", "ps")  # Magic's order
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 KEYS = {"w", "l", "nf", "m", *AREAS}
@@ -28,6 +32,15 @@ class Statement:
     @property
     def comment(self):
         return not self.text.strip() or self.text.lstrip().startswith("*")
+
+
+@dataclass
+class Element:
+    where: str  # line and name, for messages
+    name: str
+    nets: list
+    model: str  # empty for C and R
+    parameters: list
 
 
 @dataclass
@@ -78,21 +91,63 @@ def statements(text):
     return result
 
 
-def finger(statement):
-    """The transistor in a statement, or None for any other kind of line."""
-    tokens = statement.text.split()
-    if tokens[0][:1] not in "xX" or not any(token.lower() in MODELS for token in tokens):
+def element(statement):
+    """The device on a line, or None for a comment or a card. Any other statement fails, because a line that
+    the merge passes on unread may hold a transistor that it never merges or a net that it never sees."""
+    if statement.comment:
         return None
-    where = f"line {statement.number} ({tokens[0]})"
-    if len(tokens) < 6 or tokens[5].lower() not in MODELS:
-        raise DesignError(f"{where}: expected four terminals and then the model")
+    words = re.sub(r"\s*=\s*", "=", statement.text).split()
+    where = f"line {statement.number} ({words[0]})"
+    kind = words[0][0].lower()
+    if kind == ".":
+        if words[0].lower() not in CARDS:
+            raise DesignError(f"{where}: signoff extract writes no such card")
+        return None
+    if kind not in "xcr":
+        raise DesignError(f"{where}: signoff extract writes X, C and R lines only")
+
+    first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    positional, parameters = words[1:first], words[first:]
+    for word in parameters:
+        key, _, value = word.partition("=")
+        if not key or not value:
+            raise DesignError(f"{where}: can't read '{word}' as a parameter")
+
+    # Wiring
+    if kind in "cr":
+        if len(positional) != 3 or parameters:
+            raise DesignError(f"{where}: expected two nets and a value")
+        try:
+            number(positional[2])
+        except ValueError:
+            raise DesignError(f"{where}: {positional[2]} is no number with a known unit") from None
+        return Element(where, words[0], positional[:2], "", [])
+
+    # Kit devices
+    if not positional:
+        raise DesignError(f"{where}: no terminals and no model")
+    place = next((index for index, word in enumerate(positional) if word.lower() in TERMINALS), None)
+    if place is None:
+        raise DesignError(f"{where}: {positional[-1]} is no kit device that signoff extract writes")
+    nets, model, loose = positional[:place], positional[place], positional[place + 1:]
+    if loose:
+        raise DesignError(f"{where}: can't read '{loose[0]}' as a parameter")
+    count = TERMINALS[model.lower()]
+    if len(nets) != count:
+        raise DesignError(f"{where}: expected {COUNTS[count]} terminals and then the model")
+    return Element(where, words[0], nets, model, parameters)
+
+
+def finger(part):
+    """The transistor of a device, or None for a comment, a card or another device."""
+    if part is None or part.model.lower() not in MODELS:
+        return None
+    where = part.where
 
     values = {}
-    for token in re.sub(r"\s*=\s*", "=", " ".join(tokens[6:])).split():
-        key, equals, value = token.partition("=")
+    for token in part.parameters:
+        key, _, value = token.partition("=")
         key = key.lower()
-        if not equals or not key or not value:
-            raise DesignError(f"{where}: can't read '{token}' as a parameter")
         if key not in KEYS:
             raise DesignError(f"{where}: parameter {key} is not one that fingers can be merged on")
         if key in values:
@@ -112,8 +167,8 @@ def finger(statement):
         if values.get(key, 1.0) != 1.0:
             raise DesignError(f"{where}: {key}={values[key]:g}, but every input line must be a single finger")
 
-    name, drain, gate, source, bulk, model = tokens[:6]
-    return Finger(name, drain, gate, source, bulk, model, values["w"], values["l"],
+    drain, gate, source, bulk = part.nets
+    return Finger(part.name, drain, gate, source, bulk, part.model, values["w"], values["l"],
                   {key: values[key] for key in AREAS})
 
 
@@ -171,10 +226,12 @@ def merge(items):
             scopes.append(serial)
         elif head == ".ends" and scopes:
             scopes.pop()
-        device = finger(item)
+        device = finger(element(item))
         if device is not None:
             groups.setdefault(device.key(tuple(scopes)), []).append(device)
             place[index] = device.key(tuple(scopes))
+    if not groups:
+        raise DesignError("no transistor")
 
     lines = []
     written = set()
@@ -204,6 +261,8 @@ def grounded(lines, signal, ground="vss"):
     """Every coupling capacitor but those between two signal nets goes to ground on both sides.
     Lines are single statements; returns the lines and the count of couplings moved."""
     supplies = {"vdd", "vss", "0"}
+    signal = {net.lower() for net in signal}
+    spelling = {}
     moved = {}
     out = []
     count = 0
@@ -211,14 +270,15 @@ def grounded(lines, signal, ground="vss"):
         fields = line.split()
         if not fields or fields[0][:1] not in "cC" or line.lstrip().startswith("*"):
             if fields and fields[0].lower() == ".ends" and moved:
-                out += [f"Cground{k} {net} {ground} {value(amount)}" for k, (net, amount) in enumerate(sorted(moved.items()))]
+                out += [f"Cground{k} {spelling[net]} {ground} {value(amount)}"
+                        for k, (net, amount) in enumerate(sorted(moved.items()))]
                 moved = {}
             out.append(line)
             continue
         if len(fields) < 4:
             raise DesignError(f"capacitor line {line!r} has no value")
         a, b = fields[1], fields[2]
-        if a.lower() in supplies or b.lower() in supplies or (a in signal and b in signal):
+        if a.lower() in supplies or b.lower() in supplies or (a.lower() in signal and b.lower() in signal):
             out.append(line)
             continue
         try:
@@ -226,11 +286,18 @@ def grounded(lines, signal, ground="vss"):
         except ValueError:
             raise DesignError(f"capacitor line {line!r} has an unreadable value") from None
         for net in (a, b):
-            moved[net] = moved.get(net, 0.0) + amount
+            spelling.setdefault(net.lower(), net)
+            moved[net.lower()] = moved.get(net.lower(), 0.0) + amount
         count += 1
     if moved:
         raise DesignError("coupling capacitors after the last .ends")
     return out, count
+
+
+def missing(items, signal):
+    """The signal nets that no device of the netlist is on."""
+    held = {net.lower() for item in items if (part := element(item)) for net in part.nets}
+    return sorted({net.lower() for net in signal} - held)
 
 
 def signal_nets(path):
@@ -248,6 +315,8 @@ def run(source, target, signal=None):
         lines, fingers, instances, capacitors = merge(items)
         moved = 0
         if signal is not None:
+            if absent := missing(items, signal):
+                raise DesignError(f"no device is on the signal net{'s' * (len(absent) > 1)} {', '.join(absent)}")
             lines, moved = grounded(lines, signal)
     except DesignError as error:
         raise DesignError(f"{source}: {error}") from None

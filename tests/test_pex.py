@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -161,6 +162,16 @@ def test_nf_or_m_of_one_is_a_finger(name, tmp_path):
     ("twice", "w is given twice"),
     ("orphan_continuation", "no statement before it"),
     ("absent", "can't be read"),
+    ("no_transistor", "no transistor"),
+    ("m_card", "line 3 (M1)"),
+    ("m_card_bare", "line 3 (M1)"),
+    ("bare_model", "line 3 (X1): nfet_01v8"),
+    ("other_subcircuit", "line 4 (XI1): inverter"),
+    ("diode", "line 4 (D1)"),
+    ("dot_card", "line 3 (.param)"),
+    ("resistor_two_terminals", "line 4 (XR1): expected three terminals"),
+    ("capacitor_without_value", "line 4 (Cw0): expected two nets and a value"),
+    ("resistor_garbled", "line 4 (Rw0): 12.5x is no number"),
 ])
 def test_bad_input_fails_without_output(name, message, tmp_path, capsys):
     target = tmp_path / "merged.spice"
@@ -248,3 +259,35 @@ def test_signal_list_must_be_given(tmp_path, text, message):
 def test_missing_design_file_fails(tmp_path, capsys):
     code = pex.main([str(CASES / "orientation.spice"), str(tmp_path / "out.spice"), "--design", str(tmp_path / "none.toml")])
     assert code == 1 and not (tmp_path / "out.spice").exists()
+
+
+# SIGNAL NETS
+def design(tmp_path, nets):
+    path = tmp_path / "design.toml"
+    path.write_text(f"[layout]\nsignal = {json.dumps(nets)}\n")
+    return path
+
+
+@pytest.mark.parametrize("nets", [["in", "out"], ["IN", "Out"]])
+def test_signal_nets_match_in_any_case(nets, tmp_path, capsys):
+    target = tmp_path / "merged.spice"
+    assert pex.main([str(CASES / "capitals.spice"), str(target), "--design", str(design(tmp_path, nets))]) == 0
+    assert "1 couplings moved" in capsys.readouterr().out
+    lines = target.read_text().splitlines()
+    assert "Cw0 IN OUT 2f" in lines and "Cw2 OUT VSS 3f" in lines and "Cw1 IN MID 1f" not in lines
+    added = {line.split()[1]: pex.number(line.split()[3]) for line in lines if line.startswith("Cground")}
+    assert added == pytest.approx({"IN": 1e-15, "MID": 1e-15})
+
+
+def test_coupling_compares_net_names_in_lower_case():
+    assert pex.grounded(NETLIST.splitlines(), {"A", "B"}) == pex.grounded(NETLIST.splitlines(), {"a", "b"})
+
+
+def test_missing_signal_net_fails(tmp_path, capsys):
+    target = tmp_path / "merged.spice"
+    target.write_text("* older merge\n")
+    source = str(CASES / "missing_signal.spice")
+    assert pex.main([source, str(target), "--design", str(design(tmp_path, ["in", "mid", "out"]))]) == 1
+    assert "signal net mid" in capsys.readouterr().err
+    assert not target.exists()
+    assert pex.main([source, str(target), "--design", str(design(tmp_path, ["in", "out"]))]) == 0

@@ -1,0 +1,5 @@
+* an instance of nfet_01v8 without the library prefix
+.subckt bad a b g vss
+X1 a g b vss nfet_01v8 ad=1 pd=2 as=1 ps=2 w=5 l=1
+XN1 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=5 l=1
+.ends bad

@@ -1,0 +1,5 @@
+* a card that the extraction never writes
+.subckt bad a b g vss
+.param width=5
+XN1 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=5 l=1
+.ends bad

@@ -1,0 +1,5 @@
+* a MOSFET card with the model name of the PDK's spice library
+.subckt bad a b g vss
+M1 a g b vss nfet_01v8 ad=1 pd=2 as=1 ps=2 w=1 l=0.15
+XN1 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=5 l=1
+.ends bad

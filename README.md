@@ -90,6 +90,8 @@ The generator places each group of the design file in a row of two-finger units 
 
 Magic extracts one transistor per finger, and the benches run about 17 times longer on that netlist (the pulse bench at ss took 239 s with the schematic written out finger by finger, against 14 s). `make pex` therefore merges the fingers of each device back into one instance with the schematic's w and nf, sums their junction areas and keeps every capacitor, and signoff takes the result as the project's extracted netlist (`extracted` of the pad_channel cell), which it compares with the schematic and with Magic's capacitance. A device merged this way reads the corner's threshold shift with the total width, exactly as the schematic does.
 
+The merge reads comments, the .subckt, .ends and .global cards, C and R lines, and X lines of the five kit devices in the channel's extraction (nfet_01v8, pfet_01v8, res_high_po_0p69, res_high_po_1p41 and cap_mim_m3_1). It stops with a message and leaves no netlist on any other line, on a netlist without a transistor, and on a signal net of the design file that no device is on. Net names are compared in lower case, as in ngspice.
+
 ## Checks of our own
 
 - `dumpling_bias.bias_check` simulates the sized bias generator at every corner with the loads of benches/bias_supply.sp and holds the reference and every branch current within 10 % of the sizing's prediction.
