@@ -48,11 +48,11 @@ structure: venv
 	$(call stage,structure,$(PYTHON) -m dumpling_bias.layout.structure build/gds/bias_gen.layout.json build/gds/bias_gen.gds \
 	    && $(PYTHON) -m dumpling_bias.layout.structure build/gds/pad_channel.layout.json build/gds/pad_channel.gds)
 
-# The committed design files and netlists must be the ones just generated.
+# The committed design files and netlists must be the ones just generated. Where git can't name the commit
+# (no git, or no work tree) the target fails, because a silent pass would hide a stale design.
 current:
-	@if git rev-parse --git-dir >/dev/null 2>&1; then \
-	    git diff --exit-code --stat -- design cells || { echo "design/ or cells/ differ from what the tool generates"; exit 1; }; \
-	fi
+	@git rev-parse --verify -q HEAD >/dev/null 2>&1 || { echo "make current: git can't tell the commit here, so design/ and cells/ can't be compared with what the tool generates" >&2; exit 1; }
+	@git diff --exit-code --stat -- design cells || { echo "design/ or cells/ differ from what the tool generates"; exit 1; }
 
 pytest: venv
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests)

@@ -17,14 +17,12 @@ TABLES = ROOT / "build/tables"
 
 
 # COMPARISON
-def test_just_inside_and_just_past_tolerance():
+@pytest.mark.parametrize("branch, ratio, passed", [("i_ref", 1.0999, True), ("i_ref", 1.1001, False),
+                                                    ("isnk_load", 0.9001, True), ("isnk_load", 0.8999, False)])
+def test_just_inside_and_just_past_tolerance(branch, ratio, passed):
     prediction = {"i_ref": 10e-6, "isnk_load": 10e-6}
-    inside = {"i_ref": 10e-6 * 1.0999, "isnk_load": 10e-6}
-    past = {"i_ref": 10e-6 * 1.1001, "isnk_load": 10e-6}
-    below = {"i_ref": 10e-6, "isnk_load": 10e-6 * 0.8999}
-    assert bias_check.compare(prediction, inside)[2]
-    assert not bias_check.compare(prediction, past)[2]
-    assert not bias_check.compare(prediction, below)[2]
+    simulation = dict(prediction, **{branch: 10e-6 * ratio})
+    assert bias_check.compare(prediction, simulation)[2] is passed
 
 
 def test_worst_branch_in_both_orders():
@@ -132,11 +130,18 @@ def test_sizing_with_garbled_spec_fails(tmp_path):
     assert not out.exists()
 
 
-def test_sizing_with_wrong_kit_fails(tmp_path):
-    text = SPEC.read_text().replace('kit = "sky130"', 'kit = "nokit"')
+def test_sizing_with_wrong_kit_fails(tmp_path, capsys):
+    # The real tables must load, so that the exit below comes from the kit and from nothing else.
+    for corner in spec.load(SPEC).corners:
+        tables.load(TABLES, corner.name)
+    text = SPEC.read_text()
+    assert 'kit = "sky130"' in text
     wrong = tmp_path / "limits.toml"
-    wrong.write_text(text)
-    assert bias.main(["--spec", str(wrong), "--tables", str(TABLES), "--out", str(tmp_path / "out.toml")]) == 1
+    wrong.write_text(text.replace('kit = "sky130"', 'kit = "nokit"'))
+    out = tmp_path / "out.toml"
+    assert bias.main(["--spec", str(wrong), "--tables", str(TABLES), "--out", str(out)]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_sizing_with_table_hole_fails(tmp_path):

@@ -124,6 +124,19 @@ def test_power_limit_that_leaves_no_input_current_stops_the_tool(tmp_path, built
         channel.choose_sizes(corner_tables, currents, chars, specification)
 
 
+def test_wrong_kit_leaves_the_design_file_as_it_was(tmp_path, built, capsys):
+    text = SPEC.read_text()
+    assert 'kit = "sky130"' in text
+    wrong = tmp_path / "limits.toml"
+    wrong.write_text(text.replace('kit = "sky130"', 'kit = "nokit"'))
+    out = tmp_path / "pad_channel.toml"
+    out.write_text("kept\n")
+    assert channel.main(["--spec", str(wrong), "--tables", str(TABLES), "--bias", str(ROOT / "design/bias_gen.toml"),
+                         "--out", str(out)]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert out.read_text() == "kept\n"
+
+
 def test_length_outside_the_tables_stops_the_tool(built, monkeypatch):
     _, corner_tables = built
     monkeypatch.setitem(channel.AMPLIFIERS, 1, dict(channel.AMPLIFIERS[1], l=0.3))

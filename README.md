@@ -44,7 +44,7 @@ Every package named in the requirements is served by the package index, so none 
 
 Studies that run outside CI: `python -m dumpling_bias.crossings` runs the start-up bench at the crossings that the corner list leaves out, `python -m dumpling_bias.review` prints the level estimates behind the second plan review (doc/design_review.rst), `python -m dumpling_bias.mismatch` extracts the Pelgrom coefficients and runs a Monte Carlo of the bias generator, and `python -m dumpling_bias.baseline_study` runs the channel's output baseline over mismatch samples.
 
-The committed design files and netlists must equal what the tool generates from the specification, and `make test` fails when they differ.
+The committed design files and netlists must equal what the tool generates from the specification, and `make test` fails when they differ. The comparison (`make current`) needs git and a work tree with a commit, and it fails without them.
 
 ## Pad channel
 
