@@ -323,7 +323,7 @@ def test_record_passes_the_structure_check(channel_parts):
     gds, summary = channel_parts
     findings = check(gds.with_suffix(".layout.json"), gds)
     assert findings and all(f.passed for f in findings)
-    assert summary["input"] == {"device": "MP", "net": "in", "group": "pmos"}
+    assert summary["input"] == {"device": "MP", "net": "in", "group": "pmos", "drain": "out", "source": "vdd"}
 
 
 def test_placed_cell_is_a_reference_with_risers(tmp_path):

@@ -34,25 +34,94 @@ def ring_rects(ring, gap=None):
     return rects
 
 
-def draw(record, path, bare=(), gap=None, sub=(), tap=True, name=None):
-    """GDS of a record: diffusion in every placement box and a tap ring round every guard ring.
-    Rows in sub go into a shifted subcell; gap = (group, side, width)."""
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44), "li1": (67, 20),
+          "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20)}
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdspy.Rectangle((x0, y0), (x1, y1), layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+
+
+def cut(cell, layer, x, y, half=0.04):
+    rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def unit_nets(row, index, entry, swapped):
+    """Source, drain and gate of a placement; a dummy has all three on the row's rail."""
+    owner = row["placements"][index]["owner"]
+    rail = row["guard_ring"]["net"] if row["guard_ring"] else entry["source"]
+    if owner is None:
+        return rail, rail, rail
+    if owner == entry["device"]:
+        source, drain, gate = entry["source"], entry["drain"], entry["net"]
+    else:
+        source, drain, gate = rail, f"{owner.lower()}_d", f"{owner.lower()}_g"
+    return (drain, source, gate) if index in swapped else (source, drain, gate)
+
+
+def draw_input_row(cell, row, entry, bare=(), swapped=()):
+    """Two-finger units as the generator draws them: poly across the diffusion, a contacted li1 and met1
+    stripe on each column and on the gate bar, and a met2 bus for each net beside the row."""
+    nets = [unit_nets(row, k, entry, swapped) for k in range(len(row["placements"]))]
+    below = list(dict.fromkeys(net for source, drain, _ in nets for net in (source, drain)))
+    above = list(dict.fromkeys(gate for _, _, gate in nets))
+    bus = {("s", net): -1.2 - 0.4 * k for k, net in enumerate(below)}
+    bus.update({("g", net): 2.0 + 0.4 * k for k, net in enumerate(above)})
+    x_first = min(p["box_um"][0] for p in row["placements"])
+    x_last = max(p["box_um"][2] for p in row["placements"])
+    for (_, _), y in bus.items():
+        rect(cell, "met2", x_first - 0.5, y - 0.1, x_last, y + 0.1)
+
+    # The rail's gate bus meets its source bus through a strap left of the row.
+    for net in set(below) & set(above):
+        rect(cell, "met2", x_first - 0.5, bus["s", net], x_first - 0.3, bus["g", net])
+
+    for index, (placement, (source, drain, gate)) in enumerate(zip(row["placements"], nets)):
+        x0, y0, _, y1 = placement["box_um"]
+        if (row["group"], index) not in bare:
+            rect(cell, "diff", x0 + 0.1, y0, x0 + 0.9, y1)
+        for finger in (0.3, 0.6):
+            rect(cell, "poly", x0 + finger, y0 - 0.1, x0 + finger + 0.1, y1 + 0.3)
+        rect(cell, "poly", x0 + 0.3, y1 + 0.15, x0 + 0.7, y1 + 0.3)
+        for centre, net in ((0.2, source), (0.5, drain), (0.8, source)):
+            x, y = x0 + centre, bus["s", net]
+            rect(cell, "li1", x - 0.05, y0, x + 0.05, y1)
+            rect(cell, "met1", x - 0.05, y, x + 0.05, y1)
+            cut(cell, "licon1", x, (y0 + y1) / 2)
+            cut(cell, "mcon", x, (y0 + y1) / 2)
+            cut(cell, "via", x, y)
+        x, y = x0 + 0.5, bus["g", gate]
+        rect(cell, "li1", x - 0.08, y1 + 0.15, x + 0.08, y1 + 0.35)
+        rect(cell, "met1", x - 0.05, y1 + 0.15, x + 0.05, y)
+        cut(cell, "licon1", x, y1 + 0.23)
+        cut(cell, "mcon", x, y1 + 0.23)
+        cut(cell, "via", x, y)
+
+
+def draw(record, path, bare=(), gap=None, sub=(), tap=True, name=None, swapped=()):
+    """GDS of a record: diffusion in every placement box, whole units in the input row, and a tap ring
+    round every guard ring. Rows in sub go into a shifted subcell; gap = (group, side, width); swapped
+    holds the input row's units drawn with drain and source exchanged."""
     top = gdspy.Cell(name or record["cell"], exclude_from_current=True)
     inner = gdspy.Cell("bias_gen_sub", exclude_from_current=True)
     library = gdspy.GdsLibrary(unit=1e-6, precision=1e-9)
     library.add([top, inner])
     top.add(gdspy.CellReference(inner, SUBCELL_OFFSET))
+    entry = record.get("input")
 
     for row in record["rows"]:
         cell, (dx, dy) = (inner, SUBCELL_OFFSET) if row["group"] in sub else (top, (0.0, 0.0))
-        for index, placement in enumerate(row["placements"]):
-            if (row["group"], index) not in bare:
-                x0, y0, x1, y1 = placement["box_um"]
-                cell.add(gdspy.Rectangle((x0 + 0.1 - dx, y0 - dy), (x1 - 0.1 - dx, y1 - dy), layer=65, datatype=20))
+        if entry is not None and row["group"] == entry["group"]:
+            draw_input_row(cell, row, entry, bare, swapped)
+        else:
+            for index, placement in enumerate(row["placements"]):
+                if (row["group"], index) not in bare:
+                    x0, y0, x1, y1 = placement["box_um"]
+                    rect(cell, "diff", x0 + 0.1 - dx, y0 - dy, x1 - 0.1 - dx, y1 - dy)
         if row["guard_ring"] and tap:
             side = gap[1:] if gap and gap[0] == row["group"] else None
             for a, b, c, d in ring_rects(row["guard_ring"], side):
-                cell.add(gdspy.Rectangle((a - dx, b - dy), (c - dx, d - dy), layer=65, datatype=44))
+                rect(cell, "tap", a - dx, b - dy, c - dx, d - dy)
     library.write_gds(str(path))
     return path
 
@@ -77,7 +146,8 @@ def failed(findings):
 def test_mirror_row_passes(tmp_path):
     findings = run(load("mirror"), tmp_path)
     assert failed(findings) == []
-    assert {"nmirror dummies", "nmirror MA centroid", "nmirror MB centroid", "nmirror diffusion"} <= set(items(findings))
+    assert {"nmirror devices", "nmirror dummies", "nmirror MA centroid", "nmirror MB centroid",
+            "nmirror diffusion"} <= set(items(findings))
     assert "offset +0.000 um" in items(findings)["nmirror MA centroid"].figure
 
 
@@ -126,6 +196,48 @@ def test_dummy_without_diffusion(tmp_path, index):
     assert f"none in box {index} (dummy)" in items(findings)["nmirror diffusion"].figure
 
 
+@pytest.mark.parametrize("devices", [[], ["MA", "MB"]])
+def test_mirror_of_dummies_only(tmp_path, devices):
+    record = load("mirror")
+    row = record["rows"][0]
+    row["devices"] = devices
+    row["units"] = ["dummy"] * len(row["units"])
+    for placement in row["placements"]:
+        placement["owner"] = None
+    findings = run(record, tmp_path)
+    assert failed(findings) == ["nmirror devices"]
+    assert items(findings)["nmirror devices"].figure == "the row holds only dummies, no device of the mirror"
+
+
+@pytest.mark.parametrize("units, passes", [
+    (["dummy", "dummy", "MA", "dummy", "dummy", "dummy"], False),
+    (["dummy", "dummy", "MA", "MB", "dummy", "dummy"], True),
+    (["dummy", "dummy", "MB", "MA", "dummy", "dummy"], True),
+])
+def test_mirror_needs_two_devices(tmp_path, units, passes):
+    record = load("mirror")
+    row = record["rows"][0]
+    row["devices"] = sorted(set(units) - {"dummy"})
+    row["units"] = units
+    for placement, unit in zip(row["placements"], units):
+        placement["owner"] = None if unit == "dummy" else unit
+    found = items(run(record, tmp_path))
+    assert found["nmirror devices"].passed is passes
+    if not passes:
+        assert found["nmirror devices"].figure == "only MA has units in the row, a mirror needs two"
+
+
+def test_input_cell_mirror_of_dummies_only(tmp_path):
+    record = load("input")
+    row = record["rows"][1]
+    row["devices"] = []
+    row["units"] = ["dummy"] * len(row["units"])
+    for placement in row["placements"]:
+        placement["owner"] = None
+    findings = run(record, tmp_path, sub={"a1_mirror"})
+    assert failed(findings) == ["a1_mirror devices"]
+
+
 def test_mirror_without_row(tmp_path):
     record = load("mirror")
     record["mirrors"].append("pmirror")
@@ -134,21 +246,65 @@ def test_mirror_without_row(tmp_path):
 
 # INPUT DEVICE
 
+def hand_over(row, index, owner):
+    """Give a unit of the input row to another owner, or to the dummies, with its terminals."""
+    x0, _, x1, _ = row["placements"][index]["box_um"]
+    row["units"][index] = owner or "dummy"
+    row["placements"][index]["owner"] = owner
+    row["terminals"] = [t for t in row["terminals"] if not x0 < t["x_um"] < x1]
+
+
 def test_input_row_passes(tmp_path):
     findings = run(load("input"), tmp_path, sub={"a1_mirror"})
     assert failed(findings) == []
     found = items(findings)
     assert {"input M1 units", "input M1 columns", "m1 M1 centroid", "a1_mirror M5 centroid"} <= set(found)
-    assert found["m1 ring around M1 boxes"].figure == "all 4 inside a closed ptap (vss) loop"
+    assert found["input M1 units"].figure.startswith("4 units in the GDS of m1 with their gates on in (record 4")
+    assert found["input M1 columns"].figure == "all 4 units read vss csa_out vss across their two gates"
+    assert found["m1 ring around M1 units"].figure == "all 4 inside a closed ptap (vss) loop"
     assert found["m1 ring around in terminals"].figure == "all 4 inside a closed ptap (vss) loop"
 
 
-def test_input_unit_reads_drain_source_drain(tmp_path):
+def test_input_row_without_diffusion(tmp_path):
+    bare = {("m1", index) for index in range(6)}
+    found = items(run(load("input"), tmp_path, bare=bare))
+    assert not found["input M1 units"].passed
+    assert found["input M1 units"].figure.startswith("0 units in the GDS of m1")
+    assert found["input M1 columns"].figure == "no unit to read"
+    assert not found["m1 M1 centroid"].passed
+
+
+@pytest.mark.parametrize("index", [1, 3, 4])
+def test_input_unit_with_drain_and_source_swapped(tmp_path, index):
     record = load("input")
-    record["rows"][0]["placements"][3]["columns"] = ["d", "s", "d"]
-    findings = run(record, tmp_path)
+    x0 = record["rows"][0]["placements"][index]["box_um"][0]
+    for terminal in record["rows"][0]["terminals"]:
+        if abs(terminal["x_um"] - x0 - 0.5) < 0.01 and terminal["net"] == "csa_out":
+            terminal["net"] = "vss"
+        elif x0 < terminal["x_um"] < x0 + 1.0 and terminal["net"] == "vss":
+            terminal["net"] = "csa_out"
+    findings = run(record, tmp_path, swapped={index})
     assert failed(findings) == ["input M1 columns"]
-    assert items(findings)["input M1 columns"].figure == "unit 3 reads d s d"
+    assert items(findings)["input M1 columns"].figure == f"unit at x {x0 + 0.1:.3f} um reads csa_out vss csa_out"
+
+
+def test_input_unit_swapped_in_the_gds_only(tmp_path):
+    findings = run(load("input"), tmp_path, swapped={2})
+    assert failed(findings)[0] == "input M1 nets"
+    assert items(findings)["input M1 nets"].figure == "the terminals of csa_out lie on 2 separate nets in the GDS"
+
+
+def test_input_gate_split_from_its_bus(tmp_path):
+    record = load("input")
+    record["rows"][0]["terminals"].append({"net": "in", "x_um": 10.0, "y_um": 0.5, "layer": "met1"})
+    drawn = tmp_path / "cell.gds"
+    draw(record, drawn)
+    library = gdspy.GdsLibrary(infile=str(drawn))
+    library.cells["pad_channel"].add(gdspy.Rectangle((9.9, 0.4), (10.1, 0.6), layer=68, datatype=20))
+    library.write_gds(str(drawn))
+    (tmp_path / "cell.layout.json").write_text(json.dumps(record))
+    found = items(check(tmp_path / "cell.layout.json", drawn))
+    assert found["input M1 nets"].figure == "the terminals of in lie on 2 separate nets in the GDS"
 
 
 @pytest.mark.parametrize("owned, passes", [((1, 4), True), ((1,), False)])
@@ -157,9 +313,10 @@ def test_input_needs_two_units(tmp_path, owned, passes):
     row = record["rows"][0]
     for index in range(1, 5):
         if index not in owned:
-            row["units"][index] = "dummy"
-            row["placements"][index]["owner"] = None
-    assert items(run(record, tmp_path))["input M1 units"].passed is passes
+            hand_over(row, index, None)
+    found = items(run(record, tmp_path))
+    assert found["input M1 units"].passed is passes
+    assert found["input M1 units"].figure.startswith(f"{len(owned)} units in the GDS")
 
 
 def test_input_centroid_outside_mirrors(tmp_path):
@@ -167,10 +324,11 @@ def test_input_centroid_outside_mirrors(tmp_path):
     row = record["rows"][0]
     row["devices"].append("M2")
     for index in (3, 4):
-        row["units"][index] = "M2"
-        row["placements"][index]["owner"] = "M2"
+        hand_over(row, index, "M2")
     found = items(run(record, tmp_path))
+    assert found["input M1 nets"].passed
     assert not found["m1 M1 centroid"].passed
+    assert found["m1 M1 centroid"].figure.startswith("offset -1.500 um, -3.75 pitch")
     assert found["m1 M1 centroid"].rule == 2
 
 
@@ -196,22 +354,26 @@ def test_input_row_missing(tmp_path):
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
 def test_ring_with_one_gap(tmp_path, side):
     findings = run(load("input"), tmp_path, gap=("m1", side, 0.4))
-    assert failed(findings) == ["m1 ring around M1 boxes", "m1 ring around in terminals"]
-    assert items(findings)["m1 ring around M1 boxes"].figure.startswith("box 1, box 2, box 3, box 4 reached")
+    assert failed(findings) == ["m1 ring around M1 units", "m1 ring around in terminals"]
+    assert items(findings)["m1 ring around M1 units"].figure.startswith(
+        "unit at x 1.600 um, unit at x 3.100 um, unit at x 4.600 um, unit at x 6.100 um reached")
 
 
 @pytest.mark.parametrize("width, passes", [(0.0, True), (0.001, False)])
 def test_ring_split_or_one_nanometre_open(tmp_path, width, passes):
     findings = run(load("input"), tmp_path, gap=("m1", "left", width))
-    assert items(findings)["m1 ring around M1 boxes"].passed is passes
+    assert items(findings)["m1 ring around M1 units"].passed is passes
 
 
 def test_input_terminal_outside_ring(tmp_path):
     record = load("input")
-    record["rows"][0]["terminals"].append({"net": "in", "x_um": 10.0, "y_um": 0.5})
+    record["rows"][0]["terminals"].append({"net": "in", "x_um": 10.0, "y_um": 0.5, "layer": "met1"})
     findings = run(record, tmp_path)
-    assert failed(findings) == ["m1 ring around in terminals"]
+
+    # The terminal stands on no met1 of the GDS, so the trace of the row fails as well.
+    assert set(failed(findings)) >= {"m1 ring around in terminals", "input M1 nets"}
     assert items(findings)["m1 ring around in terminals"].figure.startswith("terminal (10.000, 0.500) reached")
+    assert items(findings)["input M1 nets"].figure == "the terminal of in at (10.000, 0.500) um lies on no met1"
 
 
 def test_input_row_without_ring(tmp_path):
@@ -223,7 +385,9 @@ def test_input_row_without_ring(tmp_path):
 def test_input_net_without_terminal(tmp_path):
     record = load("input")
     record["input"]["net"] = "in_pad"
-    assert failed(run(record, tmp_path)) == ["m1 guard ring"]
+    found = items(run(record, tmp_path))
+    assert not found["m1 guard ring"].passed
+    assert found["input M1 nets"].figure == "the record gives in_pad no terminal in the row"
 
 
 # MISSING OR GARBLED INPUT
@@ -252,8 +416,8 @@ def test_record_of_wrong_shape(tmp_path, text):
 @pytest.mark.parametrize("path, key", [
     ((), "mirrors"), ((), "rows"), ((), "input"), (("input",), "net"), (("rows", 0), "placements"),
     (("rows", 0), "guard_ring"), (("rows", 0), "terminals"), (("rows", 0, "placements", 2), "box_um"),
-    (("rows", 0, "placements", 2), "columns"), (("rows", 0, "guard_ring"), "inner_box_um"),
-    (("rows", 0, "terminals", 0), "x_um"),
+    (("input",), "drain"), (("input",), "source"), (("rows", 0, "guard_ring"), "inner_box_um"),
+    (("rows", 0, "terminals", 0), "x_um"), (("rows", 0, "terminals", 0), "layer"),
 ])
 def test_key_missing(tmp_path, path, key):
     record = load("input")

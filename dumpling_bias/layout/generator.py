@@ -579,7 +579,8 @@ def build(design, tech, blocks=None):
         "ports": list(design.ports),
     }
     if design.input is not None:
-        summary["input"] = dict(design.input)
+        device = next(d for d in design.devices if d.name == design.input["device"])
+        summary["input"] = dict(design.input, drain=device.nets["d"], source=device.nets["s"])
     return dsn, summary
 
 
@@ -618,9 +619,9 @@ def _row_summary(row, tech):
         box = [x0, y0, x0 + _unit_box_width(tech, unit), y0 + _unit_height(tech, unit)]
         mos = unit.kind in MOS
         placements.append({"owner": unit.owner, "box_um": [round(v / 1000, 3) for v in box],
-                           "fingers": 2 if mos else 0, "columns": ["s", "d", "s"] if mos else []})
-    terminals = [{"net": term.net, "x_um": round((term.x + row.dx) / 1000, 3), "y_um": round((term.y + row.dy) / 1000, 3)}
-                 for term in row.terminals]
+                           "fingers": 2 if mos else 0})
+    terminals = [{"net": term.net, "x_um": round((term.x + row.dx) / 1000, 3), "y_um": round((term.y + row.dy) / 1000, 3),
+                  "layer": term.layer} for term in row.terminals]
     return {
         "group": row.name,
         "kind": row.kind,

@@ -96,7 +96,7 @@ The merge reads comments, the .subckt, .ends and .global cards, C and R lines, a
 
 - `dumpling_bias.bias_check` simulates the sized bias generator at every corner with the loads of benches/bias_supply.sp and holds the reference and every branch current within 10 % of the sizing's prediction.
 - `dumpling_bias.channel_check` simulates the sized channel at every corner and holds the gm and I_D of M1, M2 and the three amplifier inputs, the peaking time and the ENC within 15 % of the prediction, and the A1 virtual ground within 20 mV of the CSA input.
-- `dumpling_bias.layout.structure` reads the generator's placement record and the GDS. Each mirror that the design file names must have a dummy at each end and every device's centroid within half a finger pitch of the row centre, M1 must be split into two-finger units with the drain between the gates, and the tap of its row must close around every M1 unit and every terminal of the CSA input net.
+- `dumpling_bias.layout.structure` reads the generator's placement record and the GDS. Each mirror that the design file names must hold units of at least two of its devices, a dummy at each end and every device's centroid within half a finger pitch of the row centre. M1 is read from the GDS itself: the nets of poly, li1, met1 to met3 and their cuts are traced within 3 um of the input row, every diffusion of the row that a gate crosses is a unit, and the units whose gates are on the input net are M1's. Each must have two gates with its middle column on the drain net (fold) and both outer columns on the source net, their count must equal the record's, and the tap of the row must close around every such unit and every terminal of the CSA input net. The record's terminals only name the traced nets, so a terminal that lies on no shape of its layer, or two terminals of one net on separate nets, fail the check.
 - tests/ holds the unit tests, the committed table slice and the ideal netlists of the hand checks (tests/cases), and the planted faults (tests/faults).
 
 ## Open items
