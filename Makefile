@@ -52,7 +52,8 @@ structure: venv
 # (no git, or no work tree) the target fails, because a silent pass would hide a stale design.
 current:
 	@git rev-parse --verify -q HEAD >/dev/null 2>&1 || { echo "make current: git can't tell the commit here, so design/ and cells/ can't be compared with what the tool generates" >&2; exit 1; }
-	@git diff --exit-code --stat -- design cells || { echo "design/ or cells/ differ from what the tool generates"; exit 1; }
+	@git diff HEAD --exit-code --stat -- design cells && git ls-files --others --exclude-standard -- design cells | { ! grep .; } \
+	    || { echo "design/ or cells/ differ from what the tool generates"; exit 1; }
 
 pytest: venv
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests)

@@ -53,3 +53,21 @@ def test_current_with_a_changed_design_file_fails(tmp_path):
     result = make_current(folder)
     assert result.returncode != 0
     assert "differ from what the tool generates" in result.stdout
+
+
+def test_current_with_a_staged_design_file_fails(tmp_path):
+    folder = clone(tmp_path)
+    with open(folder / "design/bias_gen.toml", "a") as design:
+        design.write("\n")
+    subprocess.run(["git", "add", "design/bias_gen.toml"], cwd=folder, check=True, timeout=60)
+    result = make_current(folder)
+    assert result.returncode != 0
+    assert "differ from what the tool generates" in result.stdout
+
+
+def test_current_with_an_untracked_netlist_fails(tmp_path):
+    folder = clone(tmp_path)
+    (folder / "cells/extra.spice").write_text("* extra\n")
+    result = make_current(folder)
+    assert result.returncode != 0
+    assert "cells/extra.spice" in result.stdout
