@@ -115,10 +115,11 @@ def test_bench_ports_follow_the_cell():
 
 
 # COMMAND LINE
-def test_sizing_without_tables_leaves_design_alone(tmp_path):
+def test_sizing_without_tables_leaves_design_alone(tmp_path, capsys):
     out = tmp_path / "bias_gen.toml"
     out.write_text("kept\n")
     assert bias.main(["--spec", str(SPEC), "--tables", str(tmp_path / "none"), "--out", str(out)]) == 1
+    assert f"no table for corner 'tt' in {tmp_path / 'none'}" in capsys.readouterr().err
     assert out.read_text() == "kept\n"
 
 

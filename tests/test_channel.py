@@ -92,18 +92,20 @@ def test_no_c_det_stops_the_tool(tmp_path):
         channel.c_det_from(specification, 0.0)
 
 
-def test_no_c_det_leaves_the_design_file_as_it_was(tmp_path):
+def test_no_c_det_leaves_the_design_file_as_it_was(tmp_path, capsys):
     spec_with(tmp_path, "C_det 12 pF", "detector capacitance")
     out = tmp_path / "pad_channel.toml"
     out.write_text("kept\n")
     assert channel.main(["--spec", str(tmp_path / "limits.toml"), "--out", str(out)]) == 1
+    assert "no C_det in the enc row" in capsys.readouterr().err
     assert out.read_text() == "kept\n"
 
 
-def test_corner_without_tables_leaves_the_design_file_as_it_was(tmp_path):
+def test_corner_without_tables_leaves_the_design_file_as_it_was(tmp_path, capsys):
     out = tmp_path / "pad_channel.toml"
     out.write_text("kept\n")
-    assert channel.main(["--tables", str(tmp_path / "none"), "--out", str(out)]) == 1
+    assert channel.main(["--spec", str(SPEC), "--tables", str(tmp_path / "none"), "--out", str(out)]) == 1
+    assert f"no table for corner 'tt' in {tmp_path / 'none'}" in capsys.readouterr().err
     assert out.read_text() == "kept\n"
 
 
