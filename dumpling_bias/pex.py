@@ -224,12 +224,16 @@ def merge(items):
         if head == ".subckt":
             serial += 1
             scopes.append(serial)
-        elif head == ".ends" and scopes:
+        elif head == ".ends":
+            if not scopes:
+                raise DesignError(f"line {item.number}: .ends with no .subckt open")
             scopes.pop()
         device = finger(element(item))
         if device is not None:
             groups.setdefault(device.key(tuple(scopes)), []).append(device)
             place[index] = device.key(tuple(scopes))
+    if scopes:
+        raise DesignError("a .subckt has no .ends")
     if not groups:
         raise DesignError("no transistor")
 

@@ -172,6 +172,8 @@ def test_nf_or_m_of_one_is_a_finger(name, tmp_path):
     ("resistor_two_terminals", "line 4 (XR1): expected three terminals"),
     ("capacitor_without_value", "line 4 (Cw0): expected two nets and a value"),
     ("resistor_garbled", "line 4 (Rw0): 12.5x is no number"),
+    ("no_ends", "a .subckt has no .ends"),
+    ("extra_ends", "line 5: .ends with no .subckt open"),
 ])
 def test_bad_input_fails_without_output(name, message, tmp_path, capsys):
     target = tmp_path / "merged.spice"
