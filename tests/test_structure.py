@@ -294,16 +294,45 @@ def test_input_unit_swapped_in_the_gds_only(tmp_path):
     assert items(findings)["input M1 nets"].figure == "the terminals of csa_out lie on 2 separate nets in the GDS"
 
 
+def run_with_shapes(record, tmp_path, shapes):
+    """Check a record against its own drawing with extra polygons, given as (layer, points)."""
+    drawn = draw(record, tmp_path / "cell.gds")
+    library = gdspy.GdsLibrary(infile=str(drawn))
+    for layer, points in shapes:
+        library.cells[record["cell"]].add(gdspy.Polygon(points, layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+    library.write_gds(str(drawn))
+    (tmp_path / "cell.layout.json").write_text(json.dumps(record))
+    return items(check(tmp_path / "cell.layout.json", drawn))
+
+
+def box(x0, y0, x1, y1):
+    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+
+
+@pytest.mark.parametrize("shapes, message", [
+    ([("poly", box(2.1, 0.5, 2.15, 1.3))], "a gate at (2.100, 0.500) um ends inside its diffusion"),
+    ([("licon1", box(1.605, 0.1, 1.635, 0.13)), ("li1", box(1.603, 0.08, 1.638, 0.15))],
+     "the column at x 1.600 to 1.800 um has contacts on 2 nets"),
+    ([("diff", [(0.2, 0.2), (0.5, 0.2), (0.5, 0.4), (0.3, 0.4), (0.3, 0.6), (0.2, 0.6)])],
+     "the diffusion at (0.200, 0.200) um is not a rectangle"),
+])
+def test_input_unit_that_can_not_be_read(tmp_path, shapes, message):
+    found = run_with_shapes(load("input"), tmp_path, shapes)
+    assert not found["input M1 nets"].passed
+    assert found["input M1 nets"].figure == message
+
+
+def test_input_unit_with_a_third_gate(tmp_path):
+    found = run_with_shapes(load("input"), tmp_path, [("poly", box(1.91, -0.1, 1.94, 1.3))])
+    assert found["input M1 nets"].passed
+    assert found["input M1 units"].passed
+    assert found["input M1 columns"].figure == "unit at x 1.600 um reads vss no contact csa_out vss"
+
+
 def test_input_gate_split_from_its_bus(tmp_path):
     record = load("input")
     record["rows"][0]["terminals"].append({"net": "in", "x_um": 10.0, "y_um": 0.5, "layer": "met1"})
-    drawn = tmp_path / "cell.gds"
-    draw(record, drawn)
-    library = gdspy.GdsLibrary(infile=str(drawn))
-    library.cells["pad_channel"].add(gdspy.Rectangle((9.9, 0.4), (10.1, 0.6), layer=68, datatype=20))
-    library.write_gds(str(drawn))
-    (tmp_path / "cell.layout.json").write_text(json.dumps(record))
-    found = items(check(tmp_path / "cell.layout.json", drawn))
+    found = run_with_shapes(record, tmp_path, [("met1", box(9.9, 0.4, 10.1, 0.6))])
     assert found["input M1 nets"].figure == "the terminals of in lie on 2 separate nets in the GDS"
 
 
