@@ -136,6 +136,8 @@ def test_bias_gen_ports_are_labelled_on_metal(tmp_path):
     for label in cell.get_labels():
         assert inside(label.position, polygons[(label.layer, 20)])
     assert summary["width_um"] > 0 and summary["height_um"] > 0
+    (x0, y0), (x1, y1) = cell.get_bounding_box()
+    assert summary["bbox_um"] == pytest.approx([x0, y0, x1, y1], abs=5e-4)
 
 
 # STRUCTURE REPORT

@@ -56,6 +56,11 @@ def build_layout(design_path, out_dir=None, cell_name=None, kit=technology.KIT):
     blocks = {instance.cell: load_block(out_dir, instance.cell) for instance in cell.instances}
     dsn, summary = build(cell, tech, blocks)
     gds = write_gds(dsn, tech, gds_path, out_dir / ".laygo2", summary["instances"])
+
+    # The placement frame and the drawn shapes differ by a few tenths of a micron at the edges, so the
+    # size that a user places is the GDS bounding box.
+    (x0, y0), (x1, y1) = gdspy.GdsLibrary(infile=str(gds)).cells[cell.name].get_bounding_box()
+    summary["bbox_um"] = [round(float(v), 3) for v in (x0, y0, x1, y1)]
     summary["design"] = str(design_path)
     summary["seconds"] = round(time.perf_counter() - start, 2)
     report.write_text(json.dumps(summary, indent=2) + "\n")

@@ -19,7 +19,8 @@ def main(argv=None):
     except DesignError as err:
         print(f"layout: {err}", file=sys.stderr)
         return 2
-    print(f"{gds}: {summary['width_um']} x {summary['height_um']} um, "
+    x0, y0, x1, y1 = summary["bbox_um"]
+    print(f"{gds}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):,.0f} um^2 (GDS bounding box), "
           f"{len(summary['rows'])} rows, {summary['seconds']} s")
     return 0
 
