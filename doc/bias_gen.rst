@@ -242,15 +242,16 @@ own guard ring (a p+ ring on vss for nfet and resistor rows, an n+ ring in its o
 n-well for pfet rows). The rows sit side by side in shelves with met2 tracks between
 them, and each net that spans several shelves has one met3 trunk, where its port is
 labelled. MNO_A1 to MNO_A3 are given a row each (nmatched_a1 to nmatched_a3), 121 um
-long, and MPRC gets its own row in the n-well on prx. The cell is 138.2 um by
-84.9 um (``python -m dumpling_bias.layout bias_gen``).
+long, and MPRC gets its own row in the n-well on prx. The cell is 138.43 by
+84.78 um, the bounding box of its GDS (bias_gen.area_um2 = 11735 in
+``signoff run signoff/pad_channel.toml`` at commit d307a02, run by .ci/run).
 
 Results
 -------
 
-The sign-off figures come from ``signoff run signoff/pad_channel.toml --only
-drc,lvs,pex,spec,faults``, and the prediction check from
-``python -m dumpling_bias.bias_check``.
+The sign-off figures come from ``signoff run signoff/pad_channel.toml`` at commit
+d307a02, run by .ci/run on a clean clone (SIGNOFF OPEN), and the prediction check
+from ``python -m dumpling_bias.bias_check`` in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -274,12 +275,12 @@ Every current of the prediction check comes out below its prediction, by 1.7 to
 Crossings
 ---------
 
-We ran the start-up bench once outside CI at the crossings that the corner list
-leaves out, on the extracted netlist (``signoff extract signoff/pad_channel.toml
-bias_gen``, then ``python -m dumpling_bias.crossings --netlist
-build/extracted/bias_gen.spice``). The settled ratio stays within 1.00000 to
-1.00225 for both ramps. The current is that of isnk_load, the cascoded copy of
-the reference that the bench measures.
+We ran the start-up bench once outside CI at commit b165337, at the crossings
+that the corner list leaves out, on the extracted netlist (``signoff extract
+signoff/pad_channel.toml bias_gen``, then ``python -m dumpling_bias.crossings
+--netlist build/extracted/bias_gen.spice``). The settled ratio stays within
+1.00000 to 1.00225 for both ramps. The current is that of isnk_load, the
+cascoded copy of the reference that the bench measures.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,9 @@ calculation and small numerical models, and the third added short ngspice runs o
 single devices. We keep each finding here with its failing case, its severity, the
 fix taken into the plan (or the reason for none) and the test or run that covers it.
 A finding whose covering test comes with a later block names that test and stays
-marked as open until the test lands.
+marked as open until the test lands. The sign-off figures in the Covered by
+columns come from ``signoff run signoff/pad_channel.toml`` at commit d307a02, run
+by .ci/run.
 
 First review
 ------------
@@ -63,7 +65,7 @@ First review
      - tt, spec:power.
      - serious
      - The fault doubles the master mirror that feeds every branch, about 2.3 mW at tt.
-     - [[fault]] mirror_ratio_double, caught by spec:power (2.6 mW at tt, 3.56 mW at ff_hot). The patch doubles every output of the pg and ng mirrors of bias_gen, which copy I_ref into the branches.
+     - [[fault]] mirror_ratio_double, caught by spec:power (2.59 mW at tt, 3.55 mW at ff_hot). The patch doubles every output of the pg and ng mirrors of bias_gen, which copy I_ref into the branches.
    * - 8
      - The capacitor trim moved the charge gain by +14 and -15 % and raised the CSA step at ff.
      - ss and ff, the gain stretch row and the CSA swing.
@@ -96,9 +98,7 @@ checked its cases 1 to 3 against the gm/ID tables of commit 162cc37
 (``python -m dumpling_bias.review`` after ``make tables``), with the plan's estimates
 for the channel (M1 at 400 uA over 1250 um of width at L = 0.35 um, I_rep = 5 nA,
 C_F = 0.6 pF). The plan's second revision took the rules below, and the channel is
-now sized, laid out and signed off on its extracted netlist with them. The
-figures in the right-hand column come from ``signoff run signoff/pad_channel.toml``
-at commit 311f5ff.
+now sized, laid out and signed off on its extracted netlist with them.
 
 .. list-table::
    :header-rows: 1

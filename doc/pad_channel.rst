@@ -124,14 +124,17 @@ and of each shaper stage share one row per stage.
   (84 fingers, was 86) so that its row can be centred.
 - MF, MR and Mzero share one row, side by side.
 - Rows are packed into shelves with met2 tracks under and over each shelf and
-  met3 trunks between the shelves. The bias generator (138 by 85 um) takes the
-  lowest shelf, with its nine pins raised on met4 over it, and the MIM row takes
-  the highest, so that no met3 trunk crosses a plate.
+  met3 trunks between the shelves. The bias generator takes the lowest shelf,
+  with its nine pins raised on met4 over it, and the MIM row takes the highest,
+  so that no met3 trunk crosses a plate.
 
-The cell is 392.2 by 400.8 um (pad_channel.area_um2 = 156,369 um^2 in the run of
-commit 311f5ff). Extraction finds 10.56 pF of wiring capacitance in all. The CSA
-input net carries 321 fF, of which 32 fF lie across C_F and 46 fF to the fold
-node, and the CSA output net 266 fF, of which 87 fF lie across C1.
+The cell is 392.37 by 398.53 um and the bias generator in it 138.43 by 84.78 um,
+the bounding boxes of their GDS (pad_channel.area_um2 = 1.5637e+05 and
+bias_gen.area_um2 = 11735 in ``signoff run signoff/pad_channel.toml`` at commit
+d307a02, run by .ci/run). Magic's netlist from ``make pex`` in the same CI run
+holds 10.56 pF of wiring capacitance in all. The CSA input net carries 321 fF,
+of which 32 fF lie across C_F and 46 fF to the fold node, and the CSA output net
+266 fF, of which 87 fF lie across C1.
 
 .. list-table:: Shelves from the bottom
    :header-rows: 1
@@ -218,12 +221,12 @@ Figures
 -------
 
 The figures below come from ``signoff run signoff/pad_channel.toml`` at commit
-311f5ff, on the extracted netlist of pad_channel (``make pex``). drc, lvs and
-pex pass for pad_channel and bias_gen in the same run. The sign-off of commit
-09bfd06, whose design is the same, reads the same figures. Its inl bench prints
-inl_wide at every corner, 13.5 % (ff_hot) to 31.6 % (ss_cold), and where a point
-at 1.25 times full scale peaks outside its window, the bench log names the point
-and the reason.
+d307a02, run by .ci/run on a clean clone (SIGNOFF OPEN), on the extracted netlist
+of pad_channel (``make pex``). The design is unchanged since commit 311f5ff. drc,
+lvs and pex pass for pad_channel and bias_gen in the same run. Its inl bench
+prints inl_wide at every corner, 13.5 % (ff_hot) to 31.6 % (ss_cold), and where a
+point at 1.25 times full scale peaks outside its window, the bench log names the
+point and the reason.
 
 .. list-table:: Rows on the extracted netlist over the 9 corners
    :header-rows: 1
@@ -281,11 +284,13 @@ and the reason.
      - 500 e
      - missed in 27 runs
 
-We ran every bench of the channel on the schematic at the same commit
+We ran every bench of the channel on the schematic at commit 311f5ff
 (``signoff sim signoff/pad_channel.toml BENCH --schematic``, without mismatch
-samples) to see what extraction moved.
+samples) to see what extraction moved. The inl bench has changed since, so its
+row comes from ``signoff sim signoff/pad_channel.toml inl --schematic`` at commit
+d307a02. The extracted column is the sign-off of d307a02 above.
 
-.. list-table:: Worst figure on the schematic and on the extracted netlist, commit 311f5ff
+.. list-table:: Worst figure on the schematic (commit 311f5ff, inl at d307a02) and on the extracted netlist (commit d307a02)
    :header-rows: 1
 
    * - Row
@@ -303,7 +308,7 @@ samples) to see what extraction moved.
    * - inl
      - 30.7 % (ss_cold), 8.0 % at tt
      - 28.4 % (ss_cold), 17.4 % at tt
-     - worse at every corner but ss_cold
+     - worse at every corner but ss and ss_cold
    * - undershoot
      - 5.42 % (ss_cold, full scale)
      - 48.6 % (tt_cold, full scale)
@@ -344,7 +349,9 @@ tests/test_bench_codes.py holds the case on an ideal stand-in. The noise run at
 ss_hot on the extracted netlist is such a case.
 
 The prediction table below is the one of commit a6977db, before the A2 input
-pair was sized in whole pairs of units and before that fix.
+pair was sized in whole pairs of units and before that fix. Its predictions are
+those of design/pad_channel.toml at that commit, and its bench figures come from
+``signoff run signoff/pad_channel.toml`` at that commit, on the schematic.
 
 Power, baseline sigma, tau_F and the MF gate margin are predicted by the tool at
 every corner. The baseline prediction is the one at gain code 0, where the bench
@@ -423,12 +430,13 @@ measures.
 Large signals
 -------------
 
-The charge gain grows with the charge: 7.80 mV/fC at 10 fC, 8.40 at 50 fC and
-10.4 at 100 fC at tt (peaking code 2, gain code 2). The charge that gives 0.8 V at the small-
-signal gain gives 0.81 to 1.16 V at the peak over the corners, which is where the
-inl misses, and at ss and ss_cold (peaking code 0) the full-scale pulse rings
-and leaves the undershoot misses. The pulse_train and csa_decay figures are
-taken at the same full scale.
+Up to the output-stage attempts, the figures of this section come from the
+schematic of commit c2199ed, before the layout. The charge gain grows with the
+charge: 7.80 mV/fC at 10 fC, 8.40 at 50 fC and 10.4 at 100 fC at tt (peaking code
+2, gain code 2). The charge that gives 0.8 V at the small-signal gain gives 0.81
+to 1.16 V at the peak over the corners, which is where the inl misses, and at ss
+and ss_cold (peaking code 0) the full-scale pulse rings and leaves the undershoot
+misses. The pulse_train and csa_decay figures are taken at the same full scale.
 
 We traced it with single transients on copies of the netlist, outside the
 repository, each with one change:
@@ -478,11 +486,11 @@ Output-stage attempts
 
 We tried four class-AB shapers and four class-A shapers with larger loads
 against the inl and undershoot misses. Each one was sized by the tool, drawn,
-extracted and run through the sign-off, whole or in its spec group. Once
-extracted, none of them meets inl and undershoot together, and each misses
-undershoot_mismatch, which the signed-off shaper meets. The signed-off shaper
-is therefore still the class-A one above (the design of commit 21f98a0, taken
-back at commit 09bfd06).
+extracted and run through ``signoff run signoff/pad_channel.toml``, whole or with
+``--only spec``, at the commit named in the table. Once extracted, none of them
+meets inl and undershoot together, and each misses undershoot_mismatch, which
+the signed-off shaper meets. The signed-off shaper is therefore still the
+class-A one above (the design of commit 21f98a0, taken back at commit 09bfd06).
 
 .. list-table:: Extracted figures of the attempts, 9 corners
    :header-rows: 1
@@ -522,17 +530,17 @@ back at commit 09bfd06).
      - 1.13 to 8.99 %
      - 0.07 to 25.9 %
      - 0.08 to 15.8 %
-   * - 6b: attempt 6 with each load in a row of its own and the mirror nodes, fold and x5 kept off the tracks beside other quiet nets (``--only spec``)
+   * - 6b: attempt 6 with each load in a row of its own and the mirror nodes, fold and x5 kept off the tracks beside other quiet nets (commit 600b9ef with these changes, ``--only spec``)
      - 115 to 139 ns
      - 0.29 to 6.67 %
      - 0.06 to 17.8 %
      - 0.03 to 8.5 %
-   * - 7: attempt 6 with no source resistors under the amplifier mirrors (``--only spec``)
+   * - 7: attempt 6 with no source resistors under the amplifier mirrors (commit 2979637 with these changes, ``--only spec``)
      - 117 to 127 ns
      - 0.15 to 7.38 %
      - met, 18 runs
      - 0.11 to 1.06 %
-   * - 8: attempt 7 with K2 of 1.5 (``--only spec``)
+   * - 8: attempt 7 with K2 of 1.5 (commit 2979637 with these changes, ``--only spec``)
      - 116 to 132 ns
      - 0.23 to 9.53 %
      - met, 18 runs
@@ -606,6 +614,5 @@ full scale the output peaks 0.95 V above its rest instead of 0.8 V, with the
 stage-3 virtual ground 34 mV off at the peak, so A3 loses its loop near the top
 of its swing. A smaller K2 (eighth attempt, which lowers out's rest by
 0.15 to 0.19 V) makes inl worse (9.5 % at tt_cold), so the rest is not the
-cause. Attempts 5, 6 and 6b ran on commit 600b9ef and attempts 7 and 8 on commit
-2979637, each with the changes named in the table.
+cause.
 
