@@ -25,7 +25,7 @@ Design
   down as soon as the NMOS diode conducts. While st is high, MS1 pulls the PMOS gate
   pg down and MS2 pulls pcas down. MS2 is needed because the PMOS cascode of the loop
   is off at zero current and would otherwise hold the loop at rest. At the operating
-  point st sits within a few mV of ground. The sizing predicts 6.94 pA of injector
+  point st sits within a few mV of ground. At commit b165337 the sizing predicts 6.94 pA of injector
   leakage at ff_hot, far below the 0.1 % of I_ref (about 14 nA) that it allows, and
   the deck of test_startup_leakage_against_ngspice gives 6.87 pA in ngspice.
 - isrc_fold is a copy of the PMOS diode. isnk_load, isnk_v0 and isnk_a1 to isnk_a3
@@ -101,7 +101,8 @@ against 13.6 uA.
 We took the Pelgrom coefficients from single devices at tt with the mismatch
 section of the kit (``python -m dumpling_bias.mismatch extract --samples 500``,
 500 samples each of 5 um fingers at L = 1, 2 and 8 um). They hold for one device
-against the mean, so a pair differs by sqrt(2) more.
+against the mean, so a pair differs by sqrt(2) more. The coefficients and every
+figure of the Monte Carlo below come from runs at commit b165337.
 
 .. list-table::
    :header-rows: 1

@@ -150,7 +150,7 @@ of which 32 fF lie across C_F and 46 fF to the fold node, and the CSA output net
    * - 14
      - MIM capacitors of the CSA and the three stages
 
-Our first extraction put 48 fF between s1 and vg1, 27 fF between s2 and vg2 and
+Our first extraction, before commit 311f5ff, put 48 fF between s1 and vg1, 27 fF between s2 and vg2 and
 38 fF across C_F, and the peaking time at ss and code 0 grew from 114 to 136 ns.
 Runs with one kind of parasitic removed gave 16 ns of that to the couplings and 5
 ns to the capacitance to the supplies. The signal nets of the CSA and the shaper
@@ -172,7 +172,7 @@ to ground every coupling that does not join two signal nets of the design file
 (the ``signal`` list: the CSA, MF and shaper nets and the amplifiers' inner
 nodes). signoff signs off on this netlist, which it compares with the schematic
 and with Magic's own capacitance. We compared the two reductions with single runs
-of the project's decks:
+of the project's decks at commit 311f5ff:
 
 - Merging alone, on the bias generator at tt: every port within 0.5 uV of
   Magic's netlist, and the start-up ratio within 2e-6.
@@ -201,7 +201,7 @@ the charge that gives 0.8 V at the peak at those codes.
   the peak to 20 us after the injection, the rise from 8 peaking times on, each
   in percent of the peak. A 1 ns step covers the first microsecond and a 30 ns
   step the rest, because a coarse step alone reads the early dip up to 0.6 points
-  too deep at ss_cold. A rise window that opens inside the first microsecond is
+  too deep at ss_cold (runs of commit c2199ed). A rise window that opens inside the first microsecond is
   read from the 1 ns run.
 - pulse_train: ten full-scale pulses 5 us apart. Each peak is the highest output
   in its slot above the rest level before the first pulse.

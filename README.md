@@ -88,7 +88,7 @@ A PMOS beta multiplier (K = 4, moderate inversion) sets the reference current th
 
 The generator places each group of the design file in a row of two-finger units (S G D G S), in common-centroid order with a shorted dummy at each end and a tap ring around the row. Resistor segments stay in series order, and the MIM units of each stage's capacitors share one row. Rows are packed into shelves, with met2 tracks under and over every shelf and met3 trunks between shelves. The bias generator sits whole on the lowest shelf, its pins brought up on met4, and the capacitors sit on the highest shelf, so that no met3 trunk crosses either. The signal nets of the CSA and the shaper never run on neighbouring tracks or trunk columns, because their coupling adds to the feedback capacitors. A design file that the templates can't draw (a finger width or length without a model bin, a mirror with two devices of an odd number of units, a MIM unit that is not square) stops the generator with a message, and no GDS is left.
 
-Magic extracts one transistor per finger, and the benches run about 17 times longer on that netlist (at commit 311f5ff the pulse bench at ss took 239 s with the schematic written out finger by finger, against 14 s, timed outside signoff). `make pex` therefore merges the fingers of each device back into one instance with the schematic's w and nf, sums their junction areas and keeps every capacitor, and signoff takes the result as the project's extracted netlist (`extracted` of the pad_channel cell), which it compares with the schematic and with Magic's capacitance. A device merged this way reads the corner's threshold shift with the total width, exactly as the schematic does.
+Magic extracts one transistor per finger, and the benches run about 17 times longer on that netlist (at commit 311f5ff the pulse bench at ss took 239 s with the schematic written out finger by finger, against 14 s). `make pex` therefore merges the fingers of each device back into one instance with the schematic's w and nf, sums their junction areas and keeps every capacitor, and signoff takes the result as the project's extracted netlist (`extracted` of the pad_channel cell), which it compares with the schematic and with Magic's capacitance. A device merged this way reads the corner's threshold shift with the total width, exactly as the schematic does.
 
 The merge reads comments, the .subckt, .ends and .global cards, C and R lines, and X lines of the five kit devices in the channel's extraction (nfet_01v8, pfet_01v8, res_high_po_0p69, res_high_po_1p41 and cap_mim_m3_1). It stops with a message and leaves no netlist on any other line, on a .subckt left open or an .ends with none open, on a netlist without a transistor, and on a signal net of the design file that no device is on. Net names are compared in lower case, as in ngspice.
 
