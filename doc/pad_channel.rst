@@ -547,7 +547,7 @@ class-A one above (the design of commit 21f98a0, taken back at commit 09bfd06).
      - 0.03 to 4.17 %
 
 The limits are 102 to 138 ns, 0.5 %, 1 % and 1 %. The figures below come from
-the runs of the table, from ``signoff sim`` on the schematic at the same
+the runs of the table, from the same benches on the schematic at the same
 commits, and from single runs of the project's decks on copies of each
 attempt's extracted netlist with some parasitics removed. The first attempt passes on
 the schematic (inl 0.054 to 0.134 %, undershoot at most 0.36 %) and rings once
