@@ -136,6 +136,17 @@ holds 10.56 pF of wiring capacitance in all. The CSA input net carries 321 fF,
 of which 32 fF lie across C_F and 46 fF to the fold node, and the CSA output net
 266 fF, of which 87 fF lie across C1.
 
+``make structure`` reads M1 from the GDS rather than from the placement record.
+It traces poly, li1, met1 to met3 and their cuts within 3 um of the M1 row, takes
+every diffusion that a gate crosses as a unit, and names the traced nets by the
+record's terminals. At commit db33a16 it finds the 140 units with their
+gates on in, each with fold between its two gates and vdd on both sides, and
+their centroid on the centre of the row. A unit drawn with drain and source
+exchanged (the input_unit_swapped fault) fails the check, while lvs, which
+takes a transistor's drain and source as interchangeable, passes on it
+(``signoff run signoff/pad_channel.toml --only lvs`` on the patched layout at
+commit 2e7396c).
+
 .. list-table:: Shelves from the bottom
    :header-rows: 1
 
