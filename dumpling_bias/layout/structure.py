@@ -178,15 +178,19 @@ def _holds_diffusion(box, polygons):
 
 def _centroid(rule, row, device):
     item = f"{row['group']} {device} centroid"
-    own = [p for p in row["placements"] if p["owner"] == device]
-    placed = [p for p in row["placements"] if p["owner"] is not None]
+    own = [(p["box_um"], p["fingers"]) for p in row["placements"] if p["owner"] == device]
+    placed = [p["box_um"] for p in row["placements"] if p["owner"] is not None]
     if not own:
         return Finding(rule, item, False, "the device has no placement in the row")
+    return _offset(rule, item, own, placed)
 
-    centre = (min(p["box_um"][0] for p in placed) + max(p["box_um"][2] for p in placed)) / 2
-    centroid = sum((p["box_um"][0] + p["box_um"][2]) / 2 for p in own) / len(own)
+
+def _offset(rule, item, own, placed):
+    """The device's centroid against the centre of the placed units; own holds (box, fingers)."""
+    centre = (min(box[0] for box in placed) + max(box[2] for box in placed)) / 2
+    centroid = sum((box[0] + box[2]) / 2 for box, _ in own) / len(own)
     # A resistor segment has no gate fingers, so one segment counts as one pitch.
-    pitch = sum((p["box_um"][2] - p["box_um"][0]) / max(p["fingers"], 1) for p in own) / len(own)
+    pitch = sum((box[2] - box[0]) / max(fingers, 1) for box, fingers in own) / len(own)
     offset = centroid - centre
     return Finding(rule, item, abs(offset) <= pitch / 2 + EPSILON,
                    f"offset {offset:+.3f} um, {offset / pitch:+.2f} pitch (limit 0.5, pitch {pitch:.3f} um)")
@@ -236,13 +240,13 @@ def _input(record, rows, layout):
     elsewhere = [r["group"] for r in record["rows"]
                  if r is not row and any(p["owner"] == device for p in r["placements"])]
     try:
-        traced = _trace_row(row, layout, {"gate": net, "drain": entry["drain"], "source": entry["source"]})
+        traced = _trace_row(row, layout, [net, entry["drain"], entry["source"]])
         findings = [Finding(2, f"input {device} nets", True,
                             f"{net}, {entry['drain']} and {entry['source']} traced apart in the GDS")]
     except DesignError as error:
         traced = []
         findings = [Finding(2, f"input {device} nets", False, str(error))]
-    units = [unit for unit in traced if unit["gate"] == "gate"]
+    units = [unit for unit in traced if unit["gate"] == net]
 
     figure = f"{len(units)} units in the GDS of {group} with their gates on {net} (record {len(own)}, at least 2)"
     if elsewhere:
@@ -251,8 +255,7 @@ def _input(record, rows, layout):
                             len(units) >= 2 and len(units) == len(own) and not elsewhere, figure))
 
     expected = [entry["source"], entry["drain"], entry["source"]]
-    wrong = [f"{_at(unit)} reads {' '.join(_net_name(role, entry) for role in unit['columns'])}"
-             for unit in units if [_net_name(role, entry) for role in unit["columns"]] != expected]
+    wrong = [f"{_at(unit)} reads {' '.join(unit['columns'])}" for unit in units if unit["columns"] != expected]
     if not units:
         findings.append(Finding(2, f"input {device} columns", False, "no unit to read"))
     elif wrong:
@@ -268,35 +271,27 @@ def _at(unit):
     return f"at x {unit['box'][0]:.3f} um"
 
 
-def _net_name(role, entry):
-    return {"gate": entry["net"], "drain": entry["drain"], "source": entry["source"]}.get(role, role)
-
-
 def _traced_centroid(rule, group, device, units, traced):
     item = f"{group} {device} centroid"
     if not units:
         return Finding(rule, item, False, "the device has no unit in the GDS")
 
     # A dummy has its gate and every column on one net.
-    placed = [u for u in traced if u["gate_net"] is None or any(net != u["gate_net"] for net in u["column_nets"])]
-    centre = (min(u["box"][0] for u in placed) + max(u["box"][2] for u in placed)) / 2
-    centroid = sum((u["box"][0] + u["box"][2]) / 2 for u in units) / len(units)
-    pitch = sum((u["box"][2] - u["box"][0]) / u["fingers"] for u in units) / len(units)
-    offset = centroid - centre
-    return Finding(rule, item, abs(offset) <= pitch / 2 + EPSILON,
-                   f"offset {offset:+.3f} um, {offset / pitch:+.2f} pitch (limit 0.5, pitch {pitch:.3f} um)")
+    placed = [u["box"] for u in traced
+              if u["gate_net"] is None or any(net != u["gate_net"] for net in u["column_nets"])]
+    return _offset(rule, item, [(u["box"], u["fingers"]) for u in units], placed)
 
 
 # INPUT ROW FROM THE GDS
 
-def _trace_row(row, layout, roles):
+def _trace_row(row, layout, named):
     """Every MOS unit in the row's span of the GDS: its diffusion box, gate fingers, and the net of its
-    gates and of each source or drain column, named by role where a terminal of the record names it."""
+    gates and of each source or drain column, by name where it is one of the named nets."""
     boxes = [p["box_um"] for p in row["placements"]]
     span = [min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)]
     window = [span[0] - WINDOW_UM, span[1] - WINDOW_UM, span[2] + WINDOW_UM, span[3] + WINDOW_UM]
     nets = _Nets(layout["shapes"], window)
-    names = nets.name_terminals(row["terminals"], roles)
+    names = nets.name_terminals(row["terminals"], named)
 
     units = []
     for points in layout["diff"]:
@@ -429,10 +424,10 @@ class _Nets:
         if a != b:
             self.parent[max(a, b)] = min(a, b)
 
-    def name_terminals(self, terminals, roles):
-        """The net of each role, from the conductors under the record's terminals of that role's net."""
+    def name_terminals(self, terminals, named):
+        """The name of each traced net that the record's terminals of a named net lie on."""
         names, where = {}, {}
-        for role, net in roles.items():
+        for net in named:
             for terminal in terminals:
                 if terminal["net"] != net:
                     continue
@@ -442,15 +437,15 @@ class _Nets:
                 if not found:
                     raise DesignError(f"the terminal of {net} at ({x:.3f}, {y:.3f}) um lies on no {terminal['layer']}")
                 for root in found:
-                    if names.get(root, role) != role:
-                        raise DesignError(f"{net} and {roles[names[root]]} are one net in the GDS "
+                    if names.get(root, net) != net:
+                        raise DesignError(f"{net} and {names[root]} are one net in the GDS "
                                           f"(terminal at ({x:.3f}, {y:.3f}) um)")
-                    names[root] = role
-                where.setdefault(role, set()).update(found)
-            if role not in where:
+                    names[root] = net
+                where.setdefault(net, set()).update(found)
+            if net not in where:
                 raise DesignError(f"the record gives {net} no terminal in the row")
-            if len(where[role]) > 1:
-                raise DesignError(f"the terminals of {net} lie on {len(where[role])} separate nets in the GDS")
+            if len(where[net]) > 1:
+                raise DesignError(f"the terminals of {net} lie on {len(where[net])} separate nets in the GDS")
         return names
 
 
