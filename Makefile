@@ -61,6 +61,7 @@ pytest: venv
 checks: venv
 	$(call stage,bias_check,$(PYTHON) -m dumpling_bias.bias_check)
 	$(call stage,channel_check,$(PYTHON) -m dumpling_bias.channel_check)
+	$(call stage,holder_check,$(PYTHON) -m dumpling_bias.holder_check)
 
 # The channel prediction check alone, on what is built, and at tt only for the faults that it must catch.
 channel-check: venv

@@ -11,7 +11,7 @@ MIM = "cap_mim_m3_1"
 # matched rows that the layout draws in common-centroid order, the nets that never run beside one another,
 # because their coupling adds to the feedback capacitors, the signal nets whose couplings the extracted
 # netlist keeps, and the CSA input in its guard ring
-LAYOUT = {"mirrors": ["m2", "m3", "m4", "m5", "a1_in", "a2_in", "a3_in"],
+LAYOUT = {"mirrors": ["m2", "m3", "m4", "m5", "a1_in", "a2_in", "a3_in", "hold_in", "hold_mirror"],
           "quiet": ["in", "csa_out", "vg1", "s1", "r1_t0", "r1_t1", "r1_t2", "vg2", "s2", "cf2_t0", "cf2_t1", "cf2_t2",
                     "vg3", "out", "rin3_t0", "rin3_t1", "cf3_t0", "cf3_t1", "cf3_t2", "a1_n2", "a2_n2", "a3_n2"],
           "signal": ["in", "csa_out", "fold", "x5", "vgf", "v0r", "vg1", "s1", "r1_t0", "r1_t1", "r1_t2", "vg2", "s2",
@@ -183,4 +183,50 @@ def topology(size):
     _resistor(devices, "RF3", "out", "vg3", shaper["r_f3"]["l"], shaper["r_f3"]["segments"], "a3_fb")
     _trimmed_capacitor(devices, "CF3", "out", "vg3", shaper["cf3"]["units"], shaper["cf3"]["step_side"],
                        shaper["cf3"]["side"], TRIM_BITS, switch, "a3_caps")
+
+    # BASELINE HOLDER
+    if "holder" in size:
+        _holder(devices, size["holder"])
     return devices
+
+
+def _holder(devices, size):
+    """V_BL divider, an OTA of nA that integrates out - V_BL on C_H around a driver, and R_t into vg2."""
+    from .channel.holder import (DRIVER, DRIVER_LOAD, OTA, TAIL_DIODE, TAIL_MIRROR, TAIL_SINK, TAIL_SOURCE)
+    div = size["divider"]
+    unit = div["unit"]
+    _resistor(devices, "RBL_T", "vdd", "vbl", unit["l"], unit["segments"] * div["top"], "hold_div", "V_BL divider, top")
+    _resistor(devices, "RBL_B", "vbl", "vss", unit["l"], unit["segments"] * div["bottom"], "hold_div", "V_BL divider, bottom")
+
+    source, middle, sink, mirror = TAIL_SOURCE, TAIL_DIODE, TAIL_SINK, TAIL_MIRROR
+    _pfet(devices, "H_MS", source["w"], source["l"], source["nf"], "hold_n1", "vbp_f", group="hold_bias_p",
+          about="first division of the M5 line")
+    _nfet(devices, "H_MD", middle["w"], middle["l"], middle["nf"], "hold_n1", "hold_n1", group="hold_bias_n")
+    _nfet(devices, "H_MK", sink["w"], sink["l"], sink["nf"], "hold_p1", "hold_n1", group="hold_bias_n",
+          about="second division")
+    _pfet(devices, "H_MTD", mirror["w"], mirror["l"], mirror["diode_nf"], "hold_p1", "hold_p1", group="hold_bias_p")
+    _pfet(devices, "H_MT", mirror["w"], mirror["l"], mirror["nf"], "hold_s", "hold_p1", group="hold_bias_p",
+          about="OTA tail, the current limit")
+
+    # the filter keeps a pulse's edge off the pair, whose source node would pass its charge to C_H
+    _resistor(devices, "H_RF", "out", "hold_f", size["filter"]["r"]["l"], size["filter"]["r"]["segments"], "hold_r",
+              "OTA input filter")
+    _pfet(devices, "H_CF", 5.0, 5.0, size["filter"]["c_nf"], "vdd", "hold_f", group="hold_cf",
+          about="OTA input filter capacitor")
+
+    nf = size["ota"]["nf"]
+    _pfet(devices, "H_MA", OTA["w"], OTA["l"], nf, "hold_c", "vbl", "hold_s", "hold_s", group="hold_in",
+          about="OTA input on V_BL")
+    _pfet(devices, "H_MB", OTA["w"], OTA["l"], nf, "hold_m", "hold_f", "hold_s", "hold_s", group="hold_in",
+          about="OTA input on the filtered output")
+    _nfet(devices, "H_MM", OTA["w"], OTA["l"], nf, "hold_m", "hold_m", group="hold_mirror")
+    _nfet(devices, "H_MN", OTA["w"], OTA["l"], nf, "hold_c", "hold_m", group="hold_mirror")
+
+    _nfet(devices, "H_MX", DRIVER["w"], DRIVER["l"], DRIVER["nf"], "hold_x", "hold_c", group="hold_bias_n",
+          about="driver, with C_H around it an integrator")
+    _pfet(devices, "H_ML", DRIVER_LOAD["w"], DRIVER_LOAD["l"], DRIVER_LOAD["nf"], "hold_x", "vbp_f",
+          group="hold_bias_p", about="driver load")
+    _capacitor(devices, "C_H", "hold_x", "hold_c", size["cap_side"], size["cap_units"], "hold_cap",
+               "holder integrating capacitor")
+    _resistor(devices, "R_T", "hold_x", "vg2", size["r_t"]["l"], size["r_t"]["segments"], "hold_r",
+              "returns the holder's current into the stage-2 virtual ground")

@@ -13,7 +13,7 @@ SPEC = ROOT / "signoff/pad_channel.limits.toml"
 TABLES = ROOT / "build/tables"
 DESIGN = ROOT / "design/pad_channel.toml"
 CHARACTERISED = {"caps_pf": {12.0: 0.2952, 10.0: 0.2060, 5.0: 0.0530}, "v_gate": 1.40, "switch_kohm": 0.8}
-ENC_LINES = {"m1_white", "m1_flicker", "m2", "gate_lines", "m5", "mf", "mzero", "r1", "r_in2", "r_f2", "r_stage3",
+ENC_LINES = {"m1_white", "m1_flicker", "m2", "gate_lines", "m5", "mf", "mzero", "r1", "r_in2", "r_f2", "r_stage3", "holder",
              "amplifiers"}
 
 
@@ -148,14 +148,26 @@ def test_length_outside_the_tables_stops_the_tool(built, monkeypatch):
 
 def test_levels_without_room_stop_the_tool():
     specification = spec.load(SPEC)
-    good = {"v0": 0.86, "v_a1": 0.865, "mf_gate_margin_v": 0.4,
+    good = {"v0": 0.86, "v_a1": 0.865, "mf_gate_margin_v": 0.4, "out_vdsat": 0.15, "load_vdsat": 0.12,
             "levels": {"csa_in": 0.86, "out": 0.55}}
     channel.check_levels({"tt": good}, specification)
+    # the output rest just inside and just past its room over the output nfet and under the load at full scale
+    channel.check_levels({"tt": dict(good, levels={"csa_in": 0.86, "out": 0.301})}, specification)
+    channel.check_levels({"tt": dict(good, levels={"csa_in": 0.86, "out": 0.729})}, specification)
     for change in ({"v_a1": 0.881}, {"v_a1": 0.839}, {"mf_gate_margin_v": 0.24},
-                   {"levels": {"csa_in": 0.55, "out": 0.55}}, {"levels": {"csa_in": 0.86, "out": 0.1}},
-                   {"levels": {"csa_in": 0.86, "out": 0.9}}):
+                   {"levels": {"csa_in": 0.55, "out": 0.55}}, {"levels": {"csa_in": 0.86, "out": 0.299}},
+                   {"levels": {"csa_in": 0.86, "out": 0.731}}, {"out_vdsat": 0.41}):
         with pytest.raises(DesignError, match="no room"):
             channel.check_levels({"tt": dict(good, **change)}, specification)
+
+
+def test_output_room_names_the_corner():
+    specification = spec.load(SPEC)
+    good = {"v0": 0.86, "v_a1": 0.865, "mf_gate_margin_v": 0.4, "out_vdsat": 0.15, "load_vdsat": 0.12,
+            "levels": {"csa_in": 0.86, "out": 0.36}}
+    low = dict(good, levels={"csa_in": 0.86, "out": 0.25})
+    with pytest.raises(DesignError, match=r"ss_cold: the output rest at 0\.250 V leaves 0\.100 V"):
+        channel.check_levels({"tt": good, "ss_cold": low}, specification)
 
 
 # COMMITTED DESIGN
@@ -174,14 +186,14 @@ def test_committed_design_predicts_every_corner():
             assert prediction["device"][device]["gm_s"] > 0 and prediction["device"][device]["id_a"] > 0
 
 
-def test_baseline_sigma_is_largest_at_gain_code_zero():
-    # Code 0 has the smallest R_in3, so the offsets of the stages reach the output with the most gain.
+def test_held_baseline_hardly_moves_with_gain_code():
+    # The holder leaves its own offset and V_BL's, which no gain code multiplies; the native sigma, largest at
+    # code 0 where R_in3 is smallest, reaches the output divided by the loop gain.
     design = tomllib.loads(DESIGN.read_text())
     for name, prediction in design["prediction"].items():
-        if prediction["gtrim"] == 0:
-            assert prediction["baseline_sigma_gain0_mv"] == pytest.approx(prediction["baseline_sigma_mv"]), name
-        else:
-            assert prediction["baseline_sigma_gain0_mv"] > 1.02 * prediction["baseline_sigma_mv"], name
+        assert prediction["baseline_sigma_gain0_mv"] == pytest.approx(prediction["baseline_sigma_mv"], rel=0.02), name
+        assert prediction["baseline_sigma_mv"] < prediction["baseline_native_mv"] / 5, name
+        assert set(prediction["baseline_source_mv"]) == {"holder_ota", "v_bl", "native_residual"}, name
 
 
 def test_committed_design_has_no_odd_fingers_and_no_multiplier():

@@ -9,7 +9,7 @@ from .amplifiers import (amplifier_model, amplifier_point, compensate, network_p
                          size_amplifiers, trim_scale)
 from .common import (A1_WINDOW, AMP_OUTPUT, AMPLIFIERS, BIAS_DESIGN, C_DET, CAP_PER_FINGER, CAP_SIDES,
                      CASCODE_FILTER_R, CASCODE_GATE_PF, CASCODE_L, CASCODE_UNITS, CF2_SIDE, CF_SIDE, CSA_STEP_MAX,
-                     DESIGN_CORNER, DESIGN_PATH, DRAIN_FRACTION, DV2, DV3, FINGER_W, FULL_SCALE_V, G1, GAIN_MV_FC,
+                     DESIGN_CORNER, DESIGN_PATH, DRAIN_FRACTION, DV2, FINGER_W, FULL_SCALE_V, G1, GAIN_MV_FC,
                      GAIN_STEP, GATE_FILTER_HZ, GATE_FILTER_R, GBW_MHZ, I_CASCODE, I_INPUT_MAX, K2, LEVEL_FILTER_HZ,
                      LEVEL_FILTER_R, M1_LENGTHS, M1_NF, M2_DROP, M2_GM_ID, M2_PARALLEL, MF_L, MF_NF, MF_W,
                      MILLER_FRACTION, MIRROR_GM_ID, N_ZERO, OUTPUT_L, PEAKING_NS, POWER_MARGIN, R_FEEDBACK, RES_W,
@@ -19,6 +19,14 @@ from .common import (A1_WINDOW, AMP_OUTPUT, AMPLIFIERS, BIAS_DESIGN, C_DET, CAP_
 from .csa import choose_m1, csa_point, size_csa
 from .levels import check_levels, level_targets, rest_levels
 from .pole_zero import pole_zero_point, size_pole_zero
+from .holder import check_holder, holder_point, size_holder
+from .holder import divider as bl_divider
+from .holder import native as native_rest
+from .holder import v_bl as held_level
+
+
+def v_bl_target(table, vdd):
+    return held_level({"divider": bl_divider(table, vdd)}, vdd)
 from .prediction import (baseline_sigma, chain, document, enc, noise_sources, operating_point, predict, predict_corner,
                          pulse, search, twin)
 
@@ -32,8 +40,8 @@ def __getattr__(name):
 
 
 # SIZING
-def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, input_max=I_INPUT_MAX):
-    """Every size of the channel at the design corner, block by block."""
+def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, input_max=I_INPUT_MAX, a3_vsg=None):
+    """Every size of the channel at the design corner, block by block, but the holder."""
     table = tables_by_corner[DESIGN_CORNER]
     corner = specification.corner(DESIGN_CORNER)
     vdd, here = corner.vdd, currents[DESIGN_CORNER]
@@ -43,7 +51,7 @@ def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, 
     size["csa"], i_input = size_csa(table, corner, currents, specification, c_det, input_max)
     m1_density = i_input / (FINGER_W * size["csa"]["m1_nf"])
     size["pole_zero"] = size_pole_zero(chars, here, m1_density)
-    targets = level_targets(table, vdd, size["csa"]["l1"], m1_density)
+    targets = level_targets(table, vdd, size["csa"]["l1"], m1_density, v_bl_target(table, vdd), a3_vsg)
     size.update(size_amplifiers(table, here, vdd, targets))
     return size, fit
 
@@ -81,6 +89,38 @@ def complete(tables_by_corner, currents, chars, specification, size, fit, c_det=
     return size
 
 
+def level_sized(tables_by_corner, currents, chars, specification, c_det, input_max, passes=3):
+    """Sizes whose output rests at V_BL at the design corner and mid gain code without the holder. The replica of
+    A3 moves by the rest's error over 1 + K3 each pass, and its sizes come in steps, so a small error stays."""
+    corner = specification.corner(DESIGN_CORNER)
+    table, vdd = tables_by_corner[DESIGN_CORNER], corner.vdd
+    target = v_bl_target(table, vdd)
+    a3_vsg = None
+    for _ in range(passes):
+        size, fit = choose_sizes(tables_by_corner, currents, chars, specification, c_det, input_max, a3_vsg)
+        size = complete(tables_by_corner, currents, chars, specification, size, fit, c_det)
+        op = operating_point(table, corner, currents[DESIGN_CORNER], chars[DESIGN_CORNER], size)
+        rest, _ = native_rest(op, 1)
+        k3 = op["r_f3_kohm"] / op["r_in3_kohm"][1]
+        a3_level = vdd - op["amplifiers"][3]["level"] if a3_vsg is None else a3_vsg
+        if abs(rest - target) < 2e-3:
+            break
+        a3_vsg = a3_level + (rest - target) / (1 + k3)
+    return size
+
+
+def holder_sized(tables_by_corner, currents, chars, specification, size, bias_design=BIAS_DESIGN):
+    """The holder from every corner's native rest and its sigma."""
+    ops, native_sigma = {}, {}
+    branch_sigma = bias_branch_sigma(bias_design)
+    for corner in specification.corners:
+        op = operating_point(tables_by_corner[corner.name], corner, currents[corner.name], chars[corner.name], size)
+        ops[corner.name] = op
+        native_sigma[corner.name] = 1e-3 * max(baseline_sigma(dict(op, gain_code=code), size, branch_sigma)[0]
+                                               for code in range(len(op["r_in3_kohm"])))
+    return size_holder(tables_by_corner, specification, ops, native_sigma)
+
+
 def sized(specification, table_root="build/tables", bias_design=BIAS_DESIGN, c_det=None, work="build/size/channel",
           jobs=None):
     """Size and predict. Returns the design and header, or raises DesignError before anything is written."""
@@ -108,8 +148,8 @@ def sized(specification, table_root="build/tables", bias_design=BIAS_DESIGN, c_d
     limit = POWER_MARGIN * specification.row("power")["max"]
     input_max = I_INPUT_MAX
     for _ in range(4):
-        size, fit = choose_sizes(tables_by_corner, currents, chars, specification, c_det, input_max)
-        size = complete(tables_by_corner, currents, chars, specification, size, fit, c_det)
+        size = level_sized(tables_by_corner, currents, chars, specification, c_det, input_max)
+        size["holder"] = holder_sized(tables_by_corner, currents, chars, specification, size, bias_design)
         power = max(operating_point(tables_by_corner[corner.name], corner, currents[corner.name], chars[corner.name],
                                     size)["power_mw"] / corner.vdd for corner in specification.corners)
         if power * max(corner.vdd for corner in specification.corners) <= limit:
@@ -121,4 +161,8 @@ def sized(specification, table_root="build/tables", bias_design=BIAS_DESIGN, c_d
     branch_sigma = bias_branch_sigma(bias_design)
     predictions = predict(tables_by_corner, currents, chars, specification, size, branch_sigma, c_det, jobs)
     check_levels(predictions, specification)
+    problems = [problem for name, prediction in predictions.items()
+                for problem in check_holder(name, prediction["holder"], specification.corner(name).vdd)]
+    if problems:
+        raise DesignError("the holder misses its own rules: " + "; ".join(problems))
     return document(size, predictions, c_det, specification.path)

@@ -1,5 +1,7 @@
 import math
 
+from ..errors import DesignError
+
 from ..shaper import S, amplifier_gain
 from .common import (AMP_OUTPUT, AMPLIFIERS, CAP_PER_FINGER, CF_SIDE, DRAIN_FRACTION, FINGER_W, G1, GAIN_STEP, GBW_MHZ,
                      K2, LEVEL_FILTER_HZ, LEVEL_FILTER_R, MILLER_FRACTION, MIRROR_GM_ID, N_ZERO, OUTPUT_L, R_FEEDBACK,
@@ -12,13 +14,39 @@ def trim_scale(code):
     return TRIM_BASE + code * TRIM_STEP
 
 
+def level_device(table, plan, level_vsg, current):
+    """Length and replica fingers whose diode voltage comes nearest the level, with the input at input_ratio times
+    the replica and at least the planned input area. A stage whose level must follow the output rest has no free
+    density, so the length is the second choice."""
+    best = None
+    for l in plan["lengths"]:
+        for diode_nf in range(4, plan["diode_nf_max"] + 1, 4):
+            if plan["input_ratio"] * diode_nf * FINGER_W * l < plan["area"]:
+                continue
+            try:
+                vsg = diode(table, "pfet_01v8", FINGER_W, l, current / (diode_nf * FINGER_W))
+            except DesignError:
+                continue
+            key = (round(abs(vsg - level_vsg), 4), l, diode_nf)
+            if best is None or key < best:
+                best = key
+    if best is None:
+        raise DesignError(f"no replica of length {', '.join(f'{l:g}' for l in plan['lengths'])} um sets the level "
+                          f"{level_vsg:.3f} V under VDD")
+    return best[1], best[2]
+
+
 def size_amplifier(table, stage, level_vsg, current, vdd):
     """Input, mirror and output of one amplifier, the replica diode set for the level."""
     plan = AMPLIFIERS[stage]
-    l = plan["l"]
-    nf_in = paired(plan["area"] / l / FINGER_W)
-    diode_density = table.lookup("pfet_01v8", FINGER_W, l, level_vsg, level_vsg)["id_w"]
-    diode_nf = paired(current / diode_density / FINGER_W)
+    if "lengths" in plan:
+        l, diode_nf = level_device(table, plan, level_vsg, current)
+        nf_in = plan["input_ratio"] * diode_nf
+    else:
+        l = plan["l"]
+        nf_in = paired(plan["area"] / l / FINGER_W)
+        diode_density = table.lookup("pfet_01v8", FINGER_W, l, level_vsg, level_vsg)["id_w"]
+        diode_nf = paired(current / diode_density / FINGER_W)
     unit = current / diode_nf  # A per finger of the replica
     load_nf = even(AMP_OUTPUT[stage] / unit)
     i_in = unit * nf_in
@@ -135,6 +163,7 @@ def amplifier_point(table, amp, level_current, vdd, load_g_ms, out_rest):
             "a0": first * second, "c_in_pf": p_in["cgg_w"] * w_in * 1e12, "noise": density,
             "power_a": level_current + 2 * i_in + i_out, "gm_mirror": p_n["gm_w"] * w_n / loop_n,
             "gm_id_diode": point(table, "pfet_01v8", inp["w"], inp["l"], vsg, vsg)["gm_id"],
+            "vdsat_out": 2 / p_o["gm_id"], "vdsat_load": 2 / p_l["gm_id"],
             "c_miller_pf": MILLER_FRACTION * p_o["cgg_w"] * w_o * 1e12,
             "c_stage_pf": (p_o["cgg_w"] * w_o + 0.5 * p_n["cgg_w"] * w_n + DRAIN_FRACTION * p_in["cgg_w"] * w_in) * 1e12,
             "mirror_mhz": p_n["gm_w"] * w_n / loop_n

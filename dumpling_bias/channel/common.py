@@ -31,7 +31,7 @@ CASCODE_L, CASCODE_UNITS = 2.0, 4  # M3 and M4, fingers of their diodes; long fo
 TAU_F_US = 3.0
 MF_W, MF_L, MF_NF = 5.0, 2.0, 2  # W/L = 5
 N_ZERO = 3
-DV2, DV3 = 0.10, 0.15  # V, level shifts of A2 and A3
+DV2 = 0.10  # V, level shift of A2
 A1_WINDOW = 0.020  # V, A1 virtual ground against V0
 GBW_MHZ = 100.0
 R_FEEDBACK = 200.0  # kOhm, R_f2 and R_f3
@@ -59,10 +59,11 @@ MIRROR_GM_ID = 8.0
 OUTPUT_L = 0.5
 DRAIN_FRACTION = 0.3  # drain junction and overlap of a device, of its C_gg
 MILLER_FRACTION = 0.25  # gate-drain overlap of the output device, of its C_gg  # strong inversion keeps the mirror's share of the offset small
-AMPLIFIERS = {  # input length and area, mirror and output length
+AMPLIFIERS = {  # input length and area, mirror and output length; A3 follows the output rest
     1: {"l": 0.5, "area": 100.0, "mirror_l": 2.0, "mirror_drop": 0.15},
     2: {"l": 0.35, "area": 150.0, "mirror_l": 2.0, "mirror_drop": 0.15},
-    3: {"l": 0.25, "area": 60.0, "mirror_l": 2.0, "mirror_drop": 0.1},
+    3: {"lengths": (0.25, 0.35, 0.5), "area": 40.0, "input_ratio": 2, "diode_nf_max": 64, "mirror_l": 2.0,
+        "mirror_drop": 0.1},
 }
 AMP_OUTPUT = {1: 20e-6, 2: 20e-6, 3: 40e-6}  # A, output stage
 FINGER_W = 5.0

@@ -117,6 +117,7 @@ def csa_point(table, corner, cur, size, op):
     vgs_m2d = diode(table, "nfet_01v8", m2["w"], m2["l"], cur["isrc_fold"] / (m2["diode_nf"] * m2["w"]))
     v_gate2 = vgs_m2d + cur["isrc_fold"] * r_sd
     vsg_m5 = diode(table, "pfet_01v8", m5["w"], m5["l"], cur["isnk_load"] / (m5["diode_nf"] * m5["w"]))
+    op["vsg_m5"] = vsg_m5
     cascode = csa["cascode_bias"]
     r_n = resistance(table, cascode["rn"]["l"], cascode["rn"]["segments"])
     r_p = resistance(table, cascode["rp"]["l"], cascode["rp"]["segments"])

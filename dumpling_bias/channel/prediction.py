@@ -8,6 +8,7 @@ from ..shaper import Stage, admittance
 from .amplifiers import amplifier_model, network_point
 from .common import C_DET, FULL_SCALE_V, GAIN_MV_FC, GBW_MHZ, PEAKING_NS, cap_fit
 from .csa import csa_point
+from .holder import divider_sigma, holder_point, ota_point, ota_sigma
 from .levels import rest_levels
 from .pole_zero import pole_zero_point
 
@@ -23,11 +24,15 @@ def operating_point(table, corner, cur, char, size):
     i_bn, i_bp = csa_point(table, corner, cur, size, op)
     pole_zero_point(cur, char, size, op)
     network_point(table, char, size, op)
+    op["tau_ns"] = size["shaper"].get("tau_ns", PEAKING_NS / 2)
     rest_levels(table, cur, char, size, op)
 
     # power
     supply = (op["i_m2"] + i_bn + i_bp + cur["isrc_fold"] + cur["isnk_load"] + cur["isnk_v0"] + cur["isrc_rep"]
               + 3 * cur["i_ref"] + sum(amp["power_a"] for amp in op["amplifiers"].values()))
+    if "holder" in size:
+        op["holder"] = holder_point(table, corner, size, op)
+        supply += op["holder"]["supply_a"]
     op["power_mw"] = supply * vdd * 1e3
     return op
 
@@ -117,6 +122,9 @@ def noise_sources(op, size, model):
         "r_stage3": (grounds[2], lambda f: kt4 * (1 / op["r_in3_kohm"][op["gain_code"]] + 1 / op["r_f3_kohm"]) / 1e3
                      * milli + 0 * f),
     }
+    # the driver's own noise reaches R_t through the low impedance that C_H gives its output, a few % of R_t's
+    if "holder" in op:
+        lines["holder"] = (grounds[1], lambda f: kt4 * op["holder"]["g_noise_s"] * milli + 0 * f)
     amps = op["amplifiers"]
     amplifier_terms = [(grounds[k] * noise_gain[k], amps[k + 1]["noise"]) for k in range(3)]
     lines["amplifiers"] = amplifier_terms
@@ -185,7 +193,18 @@ def baseline_sigma(op, size, mismatch_sigma):
     return math.sqrt(sum(value ** 2 for value in lines.values())), lines
 
 
-def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
+def held_baseline(op, size, branch_sigma, table, corner):
+    """Output baseline sigma in mV with the holder: its OTA and V_BL, and the native sigma over the loop gain."""
+    native, _ = baseline_sigma(op, size, branch_sigma)
+    values = holder_point(table, corner, size, op, op["gain_code"])
+    lines = {"holder_ota": 1e3 * ota_sigma(size["holder"], ota_point(table, size["holder"], values["i_tail_a"],
+                                                                        values["vch_v"])),
+             "v_bl": 1e3 * divider_sigma(size["holder"], corner.vdd),
+             "native_residual": native / (1 + values["loop_gain"])}
+    return math.sqrt(sum(value ** 2 for value in lines.values())), lines, native, values
+
+
+def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET, table=None, corner=None):
     trim = search(lambda code: pulse(op_twin, size, code, 1, c_det)[0], 3, PEAKING_NS, True)
     gain_code = search(lambda code: pulse(op, size, trim, code, c_det)[1], 2, GAIN_MV_FC, False)
     peaking = [pulse(op, size, code, gain_code, c_det)[0] for code in range(8)]
@@ -193,8 +212,15 @@ def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
     encs = [enc(op, size, code, gain_code, c_det)[0] for code in range(8)]
     total, lines = enc(op, size, trim, gain_code, c_det)
     op = dict(op, code=trim, gain_code=gain_code)
-    sigma, sigma_lines = baseline_sigma(op, size, branch_sigma)
-    sigma_gain0, _ = baseline_sigma(dict(op, gain_code=0), size, branch_sigma)
+    extra = {}
+    if "holder" in size:
+        sigma, sigma_lines, native, held = held_baseline(op, size, branch_sigma, table, corner)
+        sigma_gain0 = held_baseline(dict(op, gain_code=0), size, branch_sigma, table, corner)[0]
+        extra = {"baseline_native_mv": native,
+                 "holder": held}
+    else:
+        sigma, sigma_lines = baseline_sigma(op, size, branch_sigma)
+        sigma_gain0, _ = baseline_sigma(dict(op, gain_code=0), size, branch_sigma)
     amps = op["amplifiers"]
     devices = {"M1": {"gm_s": op["gm_m1"], "id_a": op["i_m1"]}, "M2": {"gm_s": op["gm_m2"], "id_a": op["i_m2"]}}
     for stage in (1, 2, 3):
@@ -212,7 +238,7 @@ def predict_corner(op, op_twin, size, branch_sigma, c_det=C_DET):
         "csa_gain_db": 20 * math.log10(op["gm_m1"] * 1e3 * op["r_out_kohm"]),
         "peaking_ns_by_code": peaking, "enc_e_by_code": encs, "gain_mv_fc_by_code": gains,
         "levels": op["levels"], "device": devices, "enc_source": lines, "baseline_source_mv": sigma_lines,
-        "amplifier": loop,
+        "amplifier": loop, "out_vdsat": amps[3]["vdsat_out"], "load_vdsat": amps[3]["vdsat_load"], **extra,
     }
 
 
@@ -222,7 +248,7 @@ def predict(tables_by_corner, currents, chars, specification, size, branch_sigma
 
     def one(corner):
         return corner.name, predict_corner(ops[corner.name], ops[twin(specification, corner).name], size, branch_sigma,
-                                           c_det)
+                                           c_det, tables_by_corner[corner.name], corner)
 
     with ThreadPoolExecutor(max_workers=tables.jobs_from(jobs)) as pool:
         return dict(pool.map(one, specification.corners))
