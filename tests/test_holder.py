@@ -65,9 +65,11 @@ def test_committed_holder_meets_its_rules_at_every_corner():
 
 
 def test_native_rest_sits_at_v_bl_at_the_design_corner():
-    # Finding 2: the replica of A3 puts the rest at V_BL at tt, so the holder carries the spread and the offsets
+    # Finding 2: the replica of A3 puts the rest at V_BL at tt, so the holder carries the spread and the offsets.
+    # The replica comes in steps of four fingers, and a step at 0.35 um moves the rest by about 50 mV.
     prediction = tomllib.loads(DESIGN.read_text())["prediction"]["tt"]
-    assert prediction["levels"]["out_native"] == pytest.approx(prediction["holder"]["v_bl"], abs=0.01)
+    assert prediction["levels"]["out_native"] == pytest.approx(prediction["holder"]["v_bl"], abs=0.04)
+    assert abs(prediction["holder"]["current_a"]) < 0.1e-6
 
 
 # LOOP TIME CONSTANT AGAINST A TRANSIENT

@@ -2,6 +2,8 @@ import math
 
 from ..errors import DesignError
 
+LEVEL_TOLERANCE = 0.009  # V, replica diode against its target level, half the step of four fingers at 0.35 um
+
 from ..shaper import S, amplifier_gain
 from .common import (AMP_OUTPUT, AMPLIFIERS, CAP_PER_FINGER, CF_SIDE, DRAIN_FRACTION, FINGER_W, G1, GAIN_STEP, GBW_MHZ,
                      K2, LEVEL_FILTER_HZ, LEVEL_FILTER_R, MILLER_FRACTION, MIRROR_GM_ID, N_ZERO, OUTPUT_L, R_FEEDBACK,
@@ -15,9 +17,10 @@ def trim_scale(code):
 
 
 def level_device(table, plan, level_vsg, current):
-    """Length and replica fingers whose diode voltage comes nearest the level, with the input at input_ratio times
-    the replica and at least the planned input area. A stage whose level must follow the output rest has no free
-    density, so the length is the second choice."""
+    """Length and replica fingers whose diode voltage comes within LEVEL_TOLERANCE of the level, with the input at
+    input_ratio times the replica and at least the planned input area. The output load takes its fingers at the
+    replica's density, so of the lengths and fingers that hit the level, the smallest load gate is taken: a larger
+    one hangs its drain junction on the output. Where none hits the level, the nearest is taken."""
     best = None
     for l in plan["lengths"]:
         for diode_nf in range(4, plan["diode_nf_max"] + 1, 4):
@@ -27,13 +30,14 @@ def level_device(table, plan, level_vsg, current):
                 vsg = diode(table, "pfet_01v8", FINGER_W, l, current / (diode_nf * FINGER_W))
             except DesignError:
                 continue
-            key = (round(abs(vsg - level_vsg), 4), l, diode_nf)
+            error = abs(vsg - level_vsg)
+            key = (error > LEVEL_TOLERANCE, diode_nf * l if error <= LEVEL_TOLERANCE else error, l, diode_nf)
             if best is None or key < best:
                 best = key
     if best is None:
         raise DesignError(f"no replica of length {', '.join(f'{l:g}' for l in plan['lengths'])} um sets the level "
                           f"{level_vsg:.3f} V under VDD")
-    return best[1], best[2]
+    return best[2], best[3]
 
 
 def size_amplifier(table, stage, level_vsg, current, vdd):
