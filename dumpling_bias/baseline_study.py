@@ -303,12 +303,19 @@ def write_samples(results, path):
 
 
 # COMMAND LINE
+def positive_whole(text):
+    """A seed or a sample count: a positive whole number, written as digits."""
+    if not text.strip().isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive whole number")
+    return int(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dumpling_bias.baseline_study",
                                      description="Monte Carlo of the pad channel output baseline against its predicted sigma")
     parser.add_argument("--corner", action="append", metavar="NAME", help="corner to run (repeatable, default tt)")
-    parser.add_argument("--samples", type=int, default=SAMPLES)
-    parser.add_argument("--seed", type=int, default=FIRST_SEED, help="seed of the first sample")
+    parser.add_argument("--samples", type=positive_whole, default=SAMPLES)
+    parser.add_argument("--seed", type=positive_whole, default=FIRST_SEED, help="seed of the first sample")
     parser.add_argument("--spec", default=str(spec.SPEC_PATH))
     parser.add_argument("--design", default=str(DESIGN))
     parser.add_argument("--out", default="build/baseline_study")

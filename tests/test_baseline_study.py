@@ -218,3 +218,16 @@ def test_study_needs_three_samples_and_a_positive_seed():
 def test_transient_fallback_is_no_operating_point():
     with pytest.raises(DesignError, match="transient fallback"):
         study.figures((CASES / "transient_op.txt").read_text())
+
+
+@pytest.mark.parametrize("option", ["--seed", "--samples"])
+@pytest.mark.parametrize("value", ["0", "-3", "2.5", "forty", "", "1e3"])
+def test_seed_and_sample_count_must_be_positive_whole_numbers(option, value, capsys):
+    with pytest.raises(SystemExit) as stop:
+        study.main([option, value, "--out", "build/test_baseline_study_never_written"])
+    assert stop.value.code == 2
+    assert f"argument {option}: {value!r} is not a positive whole number" in capsys.readouterr().err
+
+
+def test_seed_and_sample_count_just_inside():
+    assert study.positive_whole("1") == 1 and study.positive_whole("40") == 40
