@@ -18,15 +18,8 @@ from .common import (A1_WINDOW, AMP_OUTPUT, AMPLIFIERS, BIAS_DESIGN, C_DET, CAP_
                      noise, paired, point, resistance, resistor_for, side_for, table_temp, thermal_voltage, vgs_for)
 from .csa import choose_m1, csa_point, size_csa
 from .levels import check_levels, level_targets, rest_levels
+from .holder import check_holder, divider, holder_point, native, size_holder, v_bl
 from .pole_zero import pole_zero_point, size_pole_zero
-from .holder import check_holder, holder_point, size_holder
-from .holder import divider as bl_divider
-from .holder import native as native_rest
-from .holder import v_bl as held_level
-
-
-def v_bl_target(table, vdd):
-    return held_level({"divider": bl_divider(table, vdd)}, vdd)
 from .prediction import (baseline_sigma, chain, document, enc, noise_sources, operating_point, predict, predict_corner,
                          pulse, search, twin)
 
@@ -40,6 +33,10 @@ def __getattr__(name):
 
 
 # SIZING
+def v_bl_target(table, vdd):
+    return v_bl({"divider": divider(table, vdd)}, vdd)
+
+
 def choose_sizes(tables_by_corner, currents, chars, specification, c_det=C_DET, input_max=I_INPUT_MAX, a3_vsg=None):
     """Every size of the channel at the design corner, block by block, but the holder."""
     table = tables_by_corner[DESIGN_CORNER]
@@ -100,7 +97,7 @@ def level_sized(tables_by_corner, currents, chars, specification, c_det, input_m
         size, fit = choose_sizes(tables_by_corner, currents, chars, specification, c_det, input_max, a3_vsg)
         size = complete(tables_by_corner, currents, chars, specification, size, fit, c_det)
         op = operating_point(table, corner, currents[DESIGN_CORNER], chars[DESIGN_CORNER], size)
-        rest, _ = native_rest(op, 1)
+        rest, _ = native(op, 1)
         k3 = op["r_f3_kohm"] / op["r_in3_kohm"][1]
         a3_level = vdd - op["amplifiers"][3]["level"] if a3_vsg is None else a3_vsg
         if abs(rest - target) < 2e-3:

@@ -1,6 +1,7 @@
 from ..errors import DesignError
 from .amplifiers import amplifier_point
 from .common import A1_WINDOW, CSA_STEP_MAX, DV2, FINGER_W, FULL_SCALE_V, G1, K2, V_FOLD, vgs_for
+from .holder import v_bl
 
 
 # SIZING
@@ -38,7 +39,6 @@ def rest_levels(table, cur, char, size, op):
 
     # the holder returns the current that puts the output at V_BL, which moves stage 2 as well
     if "holder" in size:
-        from .holder import v_bl
         held = v_bl(size["holder"], vdd)
         s2 = amp3["v_in"] + (amp3["v_in"] - held) / k3
         amp2 = amplifier_point(table, size["a2"], cur["isnk_a2"], vdd, loads[2], s2)
