@@ -17,7 +17,16 @@ LAYOUT = {"mirrors": ["m2", "m3", "m4", "m5", "a1_in", "a2_in", "a3_in", "hold_i
           "signal": ["in", "csa_out", "fold", "x5", "vgf", "v0r", "vg1", "s1", "r1_t0", "r1_t1", "r1_t2", "vg2", "s2",
                      "cf2_t0", "cf2_t1", "cf2_t2", "vg3", "out", "rin3_t0", "rin3_t1", "cf3_t0", "cf3_t1", "cf3_t2"]
           + [f"a{stage}_{node}" for stage in (1, 2, 3) for node in ("n1", "n2", "z", "s1", "s2")],
-          "input": {"device": "M1", "net": "in", "group": "m1"}}
+          "input": {"device": "M1", "net": "in", "group": "m1"},
+          # The CSA and the shaper keep the shelves that the packing gave them before the holder came, because
+          # a new packing put s1 and s2 beside the CSA's fold node, whose coupling rang the extracted chain.
+          # The holder's rows take shelves of their own under them.
+          "shelves": [["rg2", "rg5", "a1_fb", "r_cascode_filter", "a1_rl", "a2_rl", "a3_rl", "a2_fb", "hold_r", "a3_fb",
+                       "r_cascode", "rs2", "a2_rm", "a1_rm", "a3_rm", "m4"],
+                      ["m1", "m5", "mbn", "switch_p", "mbp", "a1_out", "a2_out"], ["cg5"], ["ccp"],
+                      ["a1_in", "a3_in", "mf", "a3_out"], ["a1_cl", "m3", "cgf", "logic_p"],
+                      ["a2_in", "a1_mirror", "switch_n", "a2_mirror", "a3_mirror", "logic_n"], ["a2_cl"], ["a3_cl"],
+                      ["m2"], ["cg2"], ["ccn"]]}
 RES = "res_high_po_0p69"
 P, N = "pfet_01v8", "nfet_01v8"
 

@@ -377,7 +377,25 @@ def test_finger_width_without_a_model_bin(tmp_path):
     (CHANNEL.replace('net = "in"\ngroup', 'net = "ra"\ngroup'), "not a net of MP"),
     (CHANNEL.replace('w = 3.73\nl = 3.73', 'w = 3.73\nl = 4.0'), "square"),
     (CHANNEL.replace('w = 3.73\nl = 3.73', 'w = 0.5\nl = 0.5'), "minimum capm"),
+    (CHANNEL.replace('quiet = ["in", "out"]', 'quiet = ["in", "out"]\nshelves = [["nogroup"]]'), "names no group"),
+    (CHANNEL.replace('quiet = ["in", "out"]', 'quiet = ["in", "out"]\nshelves = [["mirror"], ["mirror"]]'),
+     "on two shelves"),
+    (CHANNEL.replace('quiet = ["in", "out"]', 'quiet = ["in", "out"]\nshelves = [["caps"]]'), "last shelf"),
+    (CHANNEL.replace('quiet = ["in", "out"]', 'quiet = ["in", "out"]\nshelves = [[]]'), "lists of group names"),
+    (CHANNEL.replace('quiet = ["in", "out"]', 'quiet = ["in", "out"]\nshelves = ["mirror"]'), "lists of group names"),
 ])
 def test_bad_layout_table_fails_clearly(tmp_path, text, message):
     with pytest.raises(DesignError, match=message):
         build_layout(write(tmp_path, text), tmp_path)
+
+
+def test_fixed_shelves_keep_their_groups_and_order(tmp_path):
+    # Two fixed shelves in the given order over the first-fit rows, and the capacitors on the last shelf.
+    text = CHANNEL.replace('quiet = ["in", "out"]', 'quiet = ["in", "out"]\nshelves = [["mirror", "pmos"], ["res"]]')
+    _, summary = build_layout(write(tmp_path, text), tmp_path)
+    shelves = summary["shelves"]
+    assert shelves[-3:] == [["mirror", "pmos"], ["res"], ["caps"]]
+    flipped = CHANNEL.replace('quiet = ["in", "out"]', 'quiet = ["in", "out"]\nshelves = [["res"], ["pmos", "mirror"]]')
+    (tmp_path / "flipped").mkdir()
+    _, summary = build_layout(write(tmp_path / "flipped", flipped), tmp_path / "flipped")
+    assert summary["shelves"][-3:] == [["res"], ["pmos", "mirror"], ["caps"]]

@@ -45,6 +45,7 @@ class CellDesign:
     mirrors: list = field(default_factory=list)     # groups drawn in common-centroid order
     input: dict | None = None                       # device, net and group inside the guard ring
     quiet: list = field(default_factory=list)       # signal nets kept off tracks and columns beside each other
+    shelves: list = field(default_factory=list)     # groups of each shelf, left to right, bottom shelf first
     instances: list = field(default_factory=list)   # cells placed whole
 
 
@@ -190,6 +191,22 @@ def _layout(cell_design, layout, source):
     if missing:
         raise DesignError(f"{source}: quiet names {', '.join(missing)}, which no device uses")
     cell_design.quiet = list(quiet)
+
+    shelves = layout.get("shelves", [])
+    if not isinstance(shelves, list) or not all(isinstance(shelf, list) and shelf and
+                                                all(isinstance(g, str) for g in shelf) for shelf in shelves):
+        raise DesignError(f"{source}: [layout] shelves must be a list of lists of group names")
+    seen = set()
+    for shelf in shelves:
+        for group in shelf:
+            if group not in groups:
+                raise DesignError(f"{source}: shelf group {group} names no group of devices")
+            if group in seen:
+                raise DesignError(f"{source}: group {group} is on two shelves")
+            if groups[group][0].kind == "cap":
+                raise DesignError(f"{source}: shelf group {group} holds capacitors, which take the last shelf")
+            seen.add(group)
+    cell_design.shelves = [list(shelf) for shelf in shelves]
 
     entry = layout.get("input")
     if entry is None:

@@ -270,14 +270,20 @@ def _block_row(instance, block):
 
 # FLOORPLAN
 
-def _shelves(rows, limit):
+def _shelves(rows, limit, fixed=()):
     """Placed cells first, each on a shelf of its own, then the rest first-fit into shelves no wider
     than limit, tallest first, and every capacitor row on the last shelf. Trunks on met3 then never
-    cross a placed cell or a capacitor plate, because both only meet the pool between them and the rest."""
+    cross a placed cell or a capacitor plate, because both only meet the pool between them and the rest.
+    The shelves that the design fixes come after the first-fit ones, their groups in the given order."""
     blocks = [Shelf(rows=[r], width=r.outer[2] - r.outer[0]) for r in rows if r.kind == "block"]
     caps = [r for r in rows if r.kind == "cap"]
-    rest = [r for r in rows if r.kind not in ("block", "cap")]
+    placed = {group for shelf in fixed for group in shelf}
+    rest = [r for r in rows if r.kind not in ("block", "cap") and r.devices[0].group not in placed]
     shelves = _first_fit(rest, limit)
+    for groups in fixed:
+        members = [r for group in groups for r in rows if r.kind not in ("block", "cap") and r.devices[0].group == group]
+        width = sum(r.outer[2] - r.outer[0] for r in members) + ROW_GAP * (len(members) - 1)
+        shelves.append(Shelf(rows=members, width=width))
     if caps:
         shelves.append(Shelf(rows=caps, width=sum(r.outer[2] - r.outer[0] for r in caps) + ROW_GAP * (len(caps) - 1)))
     return blocks + shelves
@@ -386,7 +392,7 @@ def _apart(design):
 
 def _floorplan(design, rows, limit):
     """Shelves, trunk columns, track pools and row offsets for one shelf width."""
-    shelves = _shelves(rows, limit)
+    shelves = _shelves(rows, limit, design.shelves)
 
     # x placement, rows side by side in each shelf
     pitch = grids.PLACE_PITCH
