@@ -9,7 +9,8 @@ fix taken into the plan (or the reason for none) and the test or run that covers
 A finding whose covering test comes with a later block names that test and stays
 marked as open until the test lands. The sign-off figures in the Covered by
 columns come from ``signoff run signoff/pad_channel.toml`` at commit d307a02, run
-by .ci/run.
+by .ci/run, and those of the review of the third revision from the same command
+at commit 0f16720 in the work tree.
 
 First review
 ------------
@@ -195,8 +196,9 @@ Review of the third revision
 One reviewer with no part in the plan read the requirements, the specification,
 the third revision and the sized channel, and checked numbers with hand models and
 short ngspice runs of single devices. No channel was simulated in the review. The
-baseline holder of findings 1, 2 and 4 is not built yet, and the output stages of
-finding 3 are still class-A, so every finding stays open.
+baseline holder of findings 1, 2 and 4 is built (doc/pad_channel.rst, Baseline
+holder), and the output stages of finding 3 are still class-A, so that finding
+stays open.
 
 .. list-table::
    :header-rows: 1
@@ -213,13 +215,13 @@ finding 3 are still class-A, so every finding stays open.
      - every corner with the holder working: 1 % a branch gives 3.5 mV sigma.
      - serious
      - V_BL is a res_high_po divider of vdd with large segments.
-     - open: comes with the baseline holder (spec:baseline_spread, listed in signoff/pending).
+     - spec:baseline_spread at 9 corners after extraction (met, 0.93 to 1.01 mV sigma of 40 samples in the sign-off of 0f16720, against 10.6 to 11.0 mV before the holder), and the V_BL line of the tool's baseline sigma (0.55 mV). tests/test_holder.py::test_divider_is_a_ratio_of_the_supply holds V_BL at vdd / 5 at 1.8 and 1.62 V and its sigma against the hand value.
    * - 2
      - The holder must absorb the corner shift of the rest, and its noise rule did not allow that.
      - ff_hot, gain code 3: 0.5 to 1.6 uA from the stage-2 virtual ground, about 355 e at ss_hot from an undegenerated sink.
      - serious
      - A3's replica level puts the native rest at V_BL at tt, and the holder's noise is bounded by its standing current over its degeneration voltage.
-     - open: comes with the baseline holder.
+     - the holder's lines per corner in design/pad_channel.toml (standing current -284 to +209 nA through R_t, noise conductance 0.46 to 0.64 uS against 0.86 to 1.19 uS), checked at every corner by tests/test_holder.py::test_committed_holder_meets_its_rules_at_every_corner and the rules just past their limits by test_holder_rules_fail_just_past; the native rest at tt by test_native_rest_sits_at_v_bl_at_the_design_corner; spec:baseline_spread after extraction (met), and spec:enc, which still misses at ss_hot (1028 e in the sign-off of 0f16720, of which the tool puts 69 e on R_t) and stays listed.
    * - 3
      - A load gate on the virtual ground puts the load's capacitance into the feedback network.
      - ss_hot, code 0: C_gd of 12 to 36 fF across C_f of 125 fF and 0.34 to 0.56 pF of gate on the virtual grounds; about 8 to 17 % more peaking time and about 1060 e in a linear model.
@@ -231,7 +233,7 @@ finding 3 are still class-A, so every finding stays open.
      - tt, gain code 1: 0.42 mV at the output a pulse, 0.53 % after ten.
      - moderate
      - The rule is stated at the output, 0.025 % of the peak a full-scale pulse.
-     - open: comes with the baseline holder and the bench of its tail. The specification in signoff/ holds no holder_tail row.
+     - the project row holder_tail (met, 0.018 to 0.056 % in the sign-off of 0f16720) and the per-pulse rule in the sizing (0.006 to 0.011 % of the peak predicted), with test_holder_rules_fail_just_past at 0.0250 %; the fault holder_tail_nine_times is caught by spec:holder_tail (0.14 to 0.41 %, over 0.3 % at 3 corners, in the same sign-off).
 
 Before the fix of finding 3 was taken into the plan, a floating (Monticelli)
 class-AB bias was checked and set aside. At ss and -40 C it needs about 1.66 V of

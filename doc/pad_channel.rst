@@ -4,8 +4,9 @@ Pad channel
 The channel is a charge-sensitive amplifier (CSA) with a PMOS-input folded
 cascode, a feedback capacitor C_F discharged by a subthreshold nfet MF, a
 self-adaptive pole-zero network (Mzero with C1), a CR-RC^2 shaper of three
-inverting stages (A1, A2, A3) and its own bias generator. Positive charge into
-``in`` makes the CSA output fall and the shaper output rise from its baseline.
+inverting stages (A1, A2, A3), a slow baseline holder that keeps the output rest
+at V_BL = vdd / 5, and its own bias generator. Positive charge into ``in`` makes
+the CSA output fall and the shaper output rise from its baseline.
 The tool ``python -m dumpling_bias.channel`` sizes every device from the gm/ID
 tables and the specification and writes design/pad_channel.toml, and
 ``python -m dumpling_bias.netlist design/pad_channel.toml cells/pad_channel.spice``
@@ -78,8 +79,14 @@ capacitor. An nfet mirror with source resistors loads the pair, and an nfet
 common-source output stage with a Miller capacitor and a nulling resistor
 follows. The output load pfet takes the unfiltered diode, because its drain
 would otherwise feed the output back into the filtered level. The density of
-each replica diode sets its level: A1 sits at V0, A2 about 0.1 V above it and A3
-0.15 V below the stage-2 rest.
+each replica diode sets its level: A1 sits at V0 and A2 about 0.1 V above it. A3
+sits where the output rests at V_BL at tt and gain code 1 without the holder. Its
+replica comes in steps of four 5 um fingers, so the sizing takes the length (0.25,
+0.35 or 0.5 um) and the fingers whose diode lands within 9 mV of that level and
+whose output load is smallest, because the load takes its fingers at the
+replica's density and hangs its drain junction on the output. At commit 506d4f3
+the replica is 12 fingers at 0.35 um and the native rest at tt is 0.325 V, 35 mV
+under V_BL.
 
 - Stage 1: C1 and Mzero into the A1 virtual ground, R1 parallel C_f1 in feedback,
   G1 = N C_F / C_f1 = 4.
@@ -89,6 +96,160 @@ each replica diode sets its level: A1 sits at V0, A2 about 0.1 V above it and A3
 The shaper time constant is tuned in the model so that the peaking time at the
 middle of the code range is 120 ns at tt, with the closed-loop poles of the
 amplifiers and the CSA rise inside the model.
+
+Baseline holder
+---------------
+
+Without the holder the shaper output rests where the levels of A1 to A3 and the
+stage gains put it, and the offsets of the three stages reach it about 11 times.
+The holder keeps the rest at V_BL instead. An OTA compares the output with V_BL,
+and its output current is integrated on C_H around a driver, an nfet common-source
+stage with a pfet load. The driver's output (``hold_x``) returns a current through
+R_t into the stage-2 virtual ground. Current into ``vg2`` lowers s2 and so raises
+the output, and the OTA raises ``hold_c`` when the output sits above V_BL, which
+lowers ``hold_x``.
+
+.. list-table:: Holder devices (design/pad_channel.toml, commit 506d4f3)
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Role
+   * - RBL_T, RBL_B
+     - 8 and 2 segments of 0.69 by 105 um
+     - V_BL = vdd / 5 = 0.36 V
+   * - H_MS, H_MD, H_MK, H_MTD, H_MT
+     - 1/8, 160/0.5, 1/8, 30/8 and 10/8 um
+     - OTA tail from the M5 gate line, divided three times to about 1 nA
+   * - H_MA, H_MB
+     - 20/8 um each, own well on the tail node
+     - OTA pair, in common centroid with dummies
+   * - H_MM, H_MN
+     - 20/8 um each
+     - OTA mirror, in common centroid with dummies
+   * - H_RF, H_CF
+     - 1 MOhm, 66 pfet fingers of 5 by 5 um (10 pF)
+     - 10 us filter in front of the pair's output input
+   * - H_MX, H_ML
+     - 10/1 um, 2/2 um
+     - driver and its load, about 2 uA
+   * - C_H
+     - 4 MIM units of 25.6 um (5.3 pF)
+     - between ``hold_x`` and ``hold_c``
+   * - R_t
+     - 33 segments, 1.86 MOhm at tt
+     - into ``vg2``
+
+The pair and the mirror run in weak inversion, where the tail is the largest
+current that the OTA can deliver. The filter spreads each pulse over 10 us.
+Without it the pair's source node took the charge of a full-scale edge through
+the gate capacitance and passed it to C_H, and ten pulses moved the rest by 4 mV
+at tt (a run of the schematic at commit 8e71c8f without the filter, 0.37 % on the
+holder_tail bench).
+
+The sizing takes these rules from the review of the third revision:
+
+- V_BL is a ratio of vdd, so neither the bias current's error nor its drift
+  reaches the output. Its sigma is 0.55 mV from the kit's mismatch of res_high_po
+  (2.06 % um over the square root of the segment's area).
+- R_t is as large as the room of the driver allows for the largest current that
+  the holder must return at any corner and gain code, with three sigma of the
+  native offsets. Its noise conductance 1 / R_t, which is the largest standing
+  current over its degeneration voltage, and its gm both stay under 0.1 / R_in2.
+  The driver's own noise reaches R_t through the low impedance that C_H gives
+  its output, a few percent of R_t's.
+- C_H holds the loop time constant C_H R_t / (gm_OTA R_f2 K3) at 1.3 ms or more at
+  every corner and gain code, where 1 ms is the rule and the rest is a margin
+  for the model.
+- One full-scale pulse moves the rest by its area over the loop time constant,
+  under 0.011 % of its peak at every corner, and the OTA's tail stays under the
+  draw that a full-scale output would ask of it linearly.
+- The OTA's offset from the Pelgrom coefficients and V_BL's sigma stay under
+  1.5 mV together. The native sigma reaches the output divided by the loop gain.
+
+.. list-table:: The holder at each corner (design/pad_channel.toml, commit 506d4f3)
+   :header-rows: 1
+
+   * - Corner
+     - Native rest (V)
+     - Standing current (nA)
+     - Loop time constant (ms), fastest code / own code
+     - Noise conductance (uS) / 0.1 over R_in2
+     - Baseline sigma (mV)
+     - Power (uW)
+   * - tt
+     - 0.325
+     - +85
+     - 1.96 / 2.10
+     - 0.54 / 1.00
+     - 0.99
+     - 13.1
+   * - tt_cold
+     - 0.294
+     - +162
+     - 1.84 / 1.99
+     - 0.55 / 1.03
+     - 1.08
+     - 12.2
+   * - tt_hot
+     - 0.371
+     - -24
+     - 2.18 / 2.36
+     - 0.52 / 0.97
+     - 0.96
+     - 13.6
+   * - ss
+     - 0.295
+     - +133
+     - 2.69 / 2.69
+     - 0.48 / 0.89
+     - 0.98
+     - 11.5
+   * - ss_cold
+     - 0.257
+     - +209
+     - 2.50 / 2.50
+     - 0.49 / 0.92
+     - 1.07
+     - 10.8
+   * - ss_hot
+     - 0.330
+     - +59
+     - 2.97 / 2.97
+     - 0.46 / 0.86
+     - 0.96
+     - 11.9
+   * - ff
+     - 0.397
+     - -117
+     - 1.39 / 1.72
+     - 0.62 / 1.15
+     - 0.99
+     - 15.5
+   * - ff_cold
+     - 0.360
+     - +1
+     - 1.31 / 1.64
+     - 0.64 / 1.19
+     - 1.09
+     - 14.3
+   * - ff_hot
+     - 0.452
+     - -284
+     - 1.55 / 1.93
+     - 0.60 / 1.12
+     - 0.97
+     - 16.1
+
+The standing current is the current through R_t into ``vg2`` at the corner's own
+gain code. The power is the holder's share of the supply current at 1.8 V. The
+holder adds a line of 37 to 69 e to the ENC prediction.
+
+``python -m dumpling_bias.holder_check`` (``make checks``) steps a current of 10 nA
+into ``vg2`` on the schematic at tt and fits the output's return to its rest.
+At commit 506d4f3 it read 2.059 ms against 2.104 ms predicted (+2.2 %), and run
+with ``--corner`` 1.916 against 1.934 ms at ff_hot (+1.0 %) and 2.469 against
+2.496 ms at ss_cold (+1.1 %). The check fails past 20 %.
 
 Model
 -----
@@ -128,13 +289,32 @@ and of each shaper stage share one row per stage.
   with its nine pins raised on met4 over it, and the MIM row takes the highest,
   so that no met3 trunk crosses a plate.
 
-The cell is 392.37 by 398.53 um and the bias generator in it 138.43 by 84.78 um,
-the bounding boxes of their GDS (pad_channel.area_um2 = 1.5637e+05 and
-bias_gen.area_um2 = 11735 in ``signoff run signoff/pad_channel.toml`` at commit
-d307a02, run by .ci/run). Magic's netlist from ``make pex`` in the same CI run
-holds 10.56 pF of wiring capacitance in all. The CSA input net carries 321 fF,
-of which 32 fF lie across C_F and 46 fF to the fold node, and the CSA output net
-266 fF, of which 87 fF lie across C1.
+The cell is 454.00 by 533.80 um (242,343 um^2) and the bias generator in it
+138.43 by 84.78 um, the bounding boxes of their GDS at commit 0f16720 as the
+generator prints them. Before the holder the cell was 392.37 by 398.53 um
+(pad_channel.area_um2 = 1.5637e+05 in the sign-off of d307a02).
+
+The CSA and the shaper keep the shelves that the first-fit packing gave them
+before the holder came, and the design file fixes them (``shelves`` in its
+[layout]). The holder's R_t and the OTA's input filter resistor sit in the
+resistor shelf beside the stage-2 feedback, so that ``vg2`` stays short, and the
+holder's other rows take two shelves of their own above the bias generator. C_H
+joins the MIM shelf. A fresh first-fit packing of all rows, which we tried first,
+put the rows of s1 and s2 beside the CSA's fold node (20 and 19 fF of coupling,
+against under 0.5 fF before), and the extracted chain then rang at trim code 0:
+a dip of 4.5 % after a 10 fC pulse at tt, gain code 3, against 0.15 % before the
+holder and 0.15 % with the shelves fixed (short ngspice runs of the extracted
+netlists of commits 506d4f3, d307a02 and 0f16720). The sign-off of 506d4f3 missed
+peaking_time (139.1 ns at ss_hot) and undershoot_mismatch (6.6 % at tt) with that
+packing. The area is what the fixed shelves cost, and the floorplan by stage of
+the third revision replaces them.
+
+The couplings that the noise and the peaking time see are those of before: the
+CSA input net carries 272 fF of wiring capacitance in Magic's netlist at commit
+0f16720 (286 fF before), ``vg2`` 204 fF (185 fF) and ``out`` 155 fF (220 fF).
+The other signal nets of the CSA and the shaper lie between 32 % under (a3_n2,
+whose A3 rows are smaller now) and 16 % over (a3_z) their figures of before, most
+within 10 %.
 
 ``make structure`` reads M1 from the GDS rather than from the placement record.
 It traces poly, li1, met1 to met3 and their cuts within 3 um of the M1 row, takes
@@ -147,19 +327,21 @@ takes a transistor's drain and source as interchangeable, passes on it
 (``signoff run signoff/pad_channel.toml --only lvs`` on the patched layout at
 commit 2e7396c).
 
-.. list-table:: Shelves from the bottom
+.. list-table:: Shelves from the bottom (commit 0f16720)
    :header-rows: 1
 
    * - Shelf
      - Rows
    * - 1
      - bias generator
-   * - 2
-     - the resistors (segments up to 120 um long), M4
-   * - 3 to 13
+   * - 2 and 3
+     - the holder: V_BL divider, OTA pair and mirror, tail and driver, the input filter capacitor
+   * - 4
+     - the resistors (segments up to 120 um long) with R_t and the filter resistor beside the stage-2 feedback, M4
+   * - 5 to 15
      - M1, the mirrors, the amplifiers, the switches and inverters, MF, the MOS capacitors of the filtered lines
-   * - 14
-     - MIM capacitors of the CSA and the three stages
+   * - 16
+     - MIM capacitors of the CSA, the three stages and C_H
 
 Our first extraction, before commit 311f5ff, put 48 fF between s1 and vg1, 27 fF between s2 and vg2 and
 38 fF across C_F, and the peaking time at ss and code 0 grew from 114 to 136 ns.
@@ -219,27 +401,44 @@ the charge that gives 0.8 V at the peak at those codes.
 - csa_decay: the CSA output after 10 % of full scale, time from the injection to
   1/e of its deepest point. A step that has not decayed by 40 us prints 40.
 - power, baseline: operating points. The baseline is taken at gain code 0,
-  whose R_f3 / R_in3 multiplies the stage offsets most.
+  whose R_f3 / R_in3 multiplies the stage offsets most. With the holder it reads
+  the offsets of the OTA and of V_BL.
+- holder_tail: ten full-scale pulses 5 us apart as in pulse_train, then the
+  largest departure of the output from its rest between 20 us and 1 ms after the
+  last pulse, in percent of the first peak. The transient runs at reltol 1e-5
+  with a 1 us maximum step and Gear integration, because the trapezoidal rule
+  leaves a ringing of about 7 uV after the last pulse at that step. On the
+  schematic of commit 86c1ff5 (before the holder) at tt the figure read 0.00082 %
+  at a 50 ns step and 0.00091 % at 1 us.
+- channel_startup: a 100 us supply ramp from 0 V with every node at 0 V (the trim
+  pins at 0 V), then the output at 20 ms against the operating point that an op
+  of the same deck finds. Gear at a 50 us maximum step, where the trapezoidal
+  rule alternates by 0.6 mV from step to step on a settled output.
 
 The hand checks in tests/ run the same decks on ideal stand-ins of the channel
 (tests/cases) and hold each figure to a value computed in the test: the
 undershoot of an ideal CR-RC^2 (0.005 % from 8 peaking times, against 0.84 %
 from 5), tails of either sign, complex poles with Q = 0.8 (a dip of 4.67 % before
-4 peaking times), the INL of quadratic and clipped transfers, and the train
-figure of known pile-ups by superposition.
+4 peaking times), the INL of quadratic and clipped transfers, the train
+figure of known pile-ups by superposition, the tail of a linear holder of known
+time constant behind an ideal CR-RC^2 (0.27 and 0.33 % on either side of the
+limit), and the start-up of a first-order settling and of a latch that the ramp
+sets.
 
 Figures
 -------
 
 The figures below come from ``signoff run signoff/pad_channel.toml`` at commit
-d307a02, run by .ci/run on a clean clone (SIGNOFF OPEN), on the extracted netlist
-of pad_channel (``make pex``). The design is unchanged since commit 311f5ff. drc,
-lvs and pex pass for pad_channel and bias_gen in the same run. Its inl bench
-prints inl_wide at every corner, 13.5 % (ff_hot) to 31.6 % (ss_cold), and where a
-point at 1.25 times full scale peaks outside its window, the bench log names the
-point and the reason.
+0f16720 in the work tree, on the extracted netlist of
+pad_channel (``make pex``). drc, lvs and pex pass for pad_channel and bias_gen in
+the same run. Its verdict was SIGNOFF FAIL for two items outside the rows below:
+the pending row of baseline_spread, which nothing failed under any more, and the
+fault table_gm_halved, whose build failed because the sizing now refuses the
+damaged tables (the next commits drop the row and give that fault as a command).
+The inl bench prints inl_wide at every corner, 2.33 % at ff_hot
+(13.5 % before the holder, in the sign-off of d307a02) to 33.4 % at ss_cold.
 
-.. list-table:: Rows on the extracted netlist over the 9 corners
+.. list-table:: Rows on the extracted netlist over the 9 corners (commit 0f16720)
    :header-rows: 1
 
    * - Row
@@ -247,53 +446,124 @@ point and the reason.
      - Limit
      - Status
    * - peaking_time
-     - 109.1 to 136.1 ns, worst ss_hot at code 0
+     - 114.1 to 134.1 ns, worst ss_hot at code 0
      - 102 to 138 ns
      - met
    * - enc
-     - 726 to 1007 e, worst ss_hot
+     - 712 to 1028 e, worst ss_hot
      - 1000 e
      - missed at ss_hot
    * - inl
-     - 5.26 % (ff_hot) to 28.4 % (ss_cold), 17.4 % at tt
+     - 1.35 % (ff_hot) to 30.0 % (ss_cold), 19.9 % at tt
      - 0.5 %
      - missed at 9 corners
    * - undershoot
-     - 0.024 to 0.36 % at 10 % of full scale, 0.046 to 48.6 % at full scale (worst tt_cold)
+     - 0.033 to 0.40 % at 10 % of full scale, 0.051 to 24.7 % at full scale (worst tt_cold)
      - 1 %
-     - missed at 6 runs, all at full scale
+     - missed at 5 runs, all at full scale
    * - undershoot_mismatch
-     - 120 samples, worst 0.46 % (tt)
+     - 120 samples, worst 0.29 % (ss_cold)
      - 1 %
      - met
    * - power
-     - 0.89 to 1.83 mW, worst ff_hot
+     - 0.897 to 1.837 mW, worst ff_hot
      - 2.0 mW
      - met
    * - baseline_spread
-     - 10.6 to 11.0 mV sigma of 40 samples
+     - 0.93 to 1.01 mV sigma of 40 samples
      - 5 mV
-     - missed at 9 corners
+     - met
    * - pulse_train (project)
-     - 0.004 to 0.028 %, worst ff_hot
+     - 0.056 to 0.61 %, worst ff
      - 1 %
      - met
    * - csa_decay (project)
-     - 2.98 to 5.89 us
+     - 2.96 to 5.88 us
      - 1 to 10 us
      - met
    * - mf_headroom (project)
      - 0.346 V worst, ff_hot
      - 0.25 V
      - met
+   * - holder_tail (project)
+     - 0.018 to 0.056 %, worst ff_hot
+     - 0.3 %
+     - met
+   * - channel_startup (project)
+     - 0.0002 to 0.23 mV, worst ss_hot
+     - 8 mV
+     - met
    * - gain (stretch)
-     - 8.00 to 9.08 mV/fC, over 8.58 at ff, ff_cold and ff_hot
+     - 7.94 to 8.72 mV/fC, over 8.58 at ff_hot
      - 7.02 to 8.58 mV/fC
-     - missed at 3 corners
+     - missed at 1 corner
    * - enc_low_noise (stretch)
-     - 504 to 1007 e over 27 runs
+     - 524 to 1028 e over 27 runs
      - 500 e
      - missed in 27 runs
+
+The baseline is now the holder's. The tool predicts it from the Pelgrom
+coefficients of the OTA, the mismatch of V_BL's segments and the native sigma over
+the loop gain, at the gain code of the bench (0):
+
+.. list-table:: Baseline sigma, predicted (design/pad_channel.toml) and of 40 samples (sign-off of 0f16720)
+   :header-rows: 1
+
+   * - Corner
+     - Predicted (mV)
+     - 40 samples (mV)
+     - Native, predicted (mV)
+   * - tt
+     - 0.99
+     - 0.946
+     - 10.06
+   * - tt_cold
+     - 1.08
+     - 1.008
+     - 10.08
+   * - tt_hot
+     - 0.96
+     - 0.929
+     - 10.14
+   * - ss
+     - 0.98
+     - 0.943
+     - 10.58
+   * - ss_cold
+     - 1.07
+     - 1.003
+     - 10.83
+   * - ss_hot
+     - 0.96
+     - 0.928
+     - 10.80
+   * - ff
+     - 0.99
+     - 0.949
+     - 8.92
+   * - ff_cold
+     - 1.09
+     - 1.015
+     - 8.84
+   * - ff_hot
+     - 0.97
+     - 0.931
+     - 8.96
+
+The prediction lies 3 to 8 % over the samples at every corner. A sigma of 40
+samples carries about 11 % of its own error at one sigma, so the agreement says
+that no large source is missing, not that the lines are exact. The native column
+is the sigma that the stages would give without the holder (10.6 to 11.0 mV in the
+sign-off of d307a02). ``python -m dumpling_bias.baseline_study --seed N --samples
+M`` draws a fresh set as a score.
+
+With the output at 0.36 V instead of 0.56 to 0.87 V the stages have more room at
+full scale: the full-scale undershoot runs over 1 % fell from 6 to 5, the worst
+from 48.6 to 24.7 %, and inl at ff_hot from 5.26 to 1.35 %. The slew of the
+class-A outputs of A1 and A3 stays, and so do the inl and undershoot misses.
+
+Before the holder
+~~~~~~~~~~~~~~~~~
 
 We ran every bench of the channel on the schematic at commit 311f5ff
 (``signoff sim signoff/pad_channel.toml BENCH --schematic``, without mismatch
