@@ -61,6 +61,8 @@ def test_committed_holder_meets_its_rules_at_every_corner():
         # Finding 2: the noise conductance of the transconductor and its gm both under a tenth of 1 / R_in2
         assert values["g_noise_s"] < values["g_limit_s"]
         assert values["tau_ms"] >= holder.TAU_MIN_MS
+        # the review put the holder and V_BL within 30 uW of the 66 uW left at ff_hot
+        assert 0 < values["power_uw"] < 30
         assert design["prediction"][corner.name]["levels"]["out"] == pytest.approx(values["v_bl"])
 
 

@@ -236,7 +236,7 @@ def holder_point(table, corner, size, op, gain_code=1):
                                                                                divider_sigma(holder, vdd)),
         "rest_step": step / FULL_SCALE_V,
         "limit_over_linear": here["i_tail"] / (here["ota"]["gm"] * FULL_SCALE_V),
-        "supply_a": supply,
+        "supply_a": supply, "power_uw": supply * vdd * 1e6,
     }
 
 
