@@ -283,9 +283,11 @@ def report(results):
 
     # PREDICTED LINES
     sources = list(next(iter(results.values()))["prediction"]["sources_mv"])
-    lines += ["", "predicted sigma lines at the output (mV)", "corner    " + "".join(f"{source:>13}" for source in sources)]
+    width = max(13, *(len(source) + 2 for source in sources)) if sources else 13
+    lines += ["", "predicted sigma lines at the output (mV)",
+              "corner    " + "".join(f"{source:>{width}}" for source in sources)]
     for name, result in results.items():
-        lines.append(f"{name:<10}" + "".join(f"{result['prediction']['sources_mv'].get(source, math.nan):13.3f}"
+        lines.append(f"{name:<10}" + "".join(f"{result['prediction']['sources_mv'].get(source, math.nan):{width}.3f}"
                                              for source in sources))
     return "\n".join(lines)
 
