@@ -119,7 +119,7 @@ lowers ``hold_x``.
      - 8 and 2 segments of 0.69 by 105 um
      - V_BL = vdd / 5 = 0.36 V
    * - H_MS, H_MD, H_MK, H_MTD, H_MT
-     - 1/8, 160/0.5, 1/8, 30/8 and 10/8 um
+     - 2/8, 160/0.5, 2/8, 30/8 and 10/8 um
      - OTA tail from the M5 gate line, divided three times to about 1 nA
    * - H_MA, H_MB
      - 20/8 um each, own well on the tail node
@@ -144,8 +144,8 @@ The pair and the mirror run in weak inversion, where the tail is the largest
 current that the OTA can deliver. The filter spreads each pulse over 10 us.
 Without it the pair's source node took the charge of a full-scale edge through
 the gate capacitance and passed it to C_H, and ten pulses moved the rest by 4 mV
-at tt (a run of the schematic at commit 8e71c8f without the filter, 0.37 % on the
-holder_tail bench).
+at tt (the holder_tail bench on the schematic of the holder as it stood before
+commit 8e71c8f, without the filter: 0.37 %).
 
 The sizing takes these rules from the review of the third revision:
 
