@@ -26,7 +26,8 @@ Ports
      - pad input, C_det to ground in the testbench
    * - out
      - output
-     - shaper output, 1 pF load in the testbench
+     - shaper output, specified for a load of 1 pF (an ADC input). A larger load
+       slows the peak and takes the phase margin of A3, so it needs a buffer.
    * - trim2, trim1, trim0
      - input
      - peaking-time code trim[2:0], static, a higher code gives a longer peaking time
@@ -59,6 +60,10 @@ CSA
 - The gate lines of M2 and M5 and the cascode gates are filtered by 1 to 2 MOhm
   and MOS capacitors. The M3 gate filter matters, because the fold node follows
   the M3 gate and the output conductance of M1 turns its noise into current.
+
+M1's source is on vdd while C_det returns to ground, so noise on vdd reaches the
+input as a charge of C_det times that noise. The ENC figures hold for a supply
+that is quiet in the shaper's band.
 
 MF and pole-zero
 ----------------
@@ -108,6 +113,10 @@ stage with a pfet load. The driver's output (``hold_x``) returns a current throu
 R_t into the stage-2 virtual ground. Current into ``vg2`` lowers s2 and so raises
 the output, and the OTA raises ``hold_c`` when the output sits above V_BL, which
 lowers ``hold_x``.
+
+The holder is sized for vdd = 1.8 V. At 85 C and a supply near 1.98 V its driver
+reaches ground (tt and ff), the rest is no longer held, and it spreads over
+mismatch nearly as without the holder.
 
 .. list-table:: Holder devices (design/pad_channel.toml, commit 506d4f3)
    :header-rows: 1
